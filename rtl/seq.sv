@@ -1,0 +1,126 @@
+// negpump sequencer
+
+module seq (
+    input  logic clk,
+    input  logic en,        // low resets every flop at once, with or without a clock
+    input  logic deep,
+    input  logic comp_q,    // 1: VNEG above the selected trip, keep pumping
+    output logic pump_en,
+    output logic b_en,
+    output logic ser_on,
+    output logic par_on,
+    output logic dis_en,
+    output logic lift_en,
+    output logic sense_en,
+    output logic tap_w,
+    output logic tap_s,
+    output logic tap_d,
+    output logic ready
+);
+
+    // settling time after any tap or switch change, in clock cycles
+    localparam int unsigned MASK_CYCLES = 7;
+
+    logic en_meta, en_sync;
+    logic deep_meta, deep_sync;
+    logic comp_meta, comp_sync;
+
+    logic s_off, s_wake, s_settle, s_lift, s_run;
+    logic mode_deep;
+    logic [2:0] count;
+    logic masked;
+
+    // synchronise the release of EN and the two asynchronous inputs
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            en_meta   <= 1'b0;
+            en_sync   <= 1'b0;
+            deep_meta <= 1'b0;
+            deep_sync <= 1'b0;
+            comp_meta <= 1'b0;
+            comp_sync <= 1'b0;
+        end else begin
+            en_meta   <= 1'b1;
+            en_sync   <= en_meta;
+            deep_meta <= deep;
+            deep_sync <= deep_meta;
+            comp_meta <= comp_q;
+            comp_sync <= comp_meta;
+        end
+    end
+
+    assign masked = (count != MASK_CYCLES[2:0]);
+
+    // one-hot state, mode, mask counter and READY
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            s_off     <= 1'b1;
+            s_wake    <= 1'b0;
+            s_settle  <= 1'b0;
+            s_lift    <= 1'b0;
+            s_run     <= 1'b0;
+            mode_deep <= 1'b0;
+            count     <= 3'd0;
+            ready     <= 1'b0;
+        end else begin
+            if (masked)
+                count <= count + 3'd1;
+
+            if (s_off && en_sync) begin
+                s_off  <= 1'b0;
+                s_wake <= 1'b1;
+                count  <= 3'd0;
+            end
+
+            // wake trip reached: the mode switches now have drive
+            if (s_wake && !masked && !comp_sync) begin
+                s_wake    <= 1'b0;
+                s_settle  <= 1'b1;
+                mode_deep <= deep_sync;
+                count     <= 3'd0;
+            end
+
+            // every switch open, new tap settling
+            if (s_settle && !masked) begin
+                s_settle <= 1'b0;
+                count    <= 3'd0;
+                if (comp_sync)
+                    s_run <= 1'b1;
+                else
+                    s_lift <= 1'b1;
+            end
+
+            // lift toward the shallow trip, off as soon as it is crossed
+            if (s_lift && comp_sync) begin
+                s_lift <= 1'b0;
+                s_run  <= 1'b1;
+                count  <= 3'd0;
+            end
+
+            if (s_run) begin
+                if (deep_sync != mode_deep) begin
+                    s_run     <= 1'b0;
+                    s_settle  <= 1'b1;
+                    mode_deep <= deep_sync;
+                    ready     <= 1'b0;
+                    count     <= 3'd0;
+                end else if (!masked && !comp_sync) begin
+                    ready <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // outputs
+    assign dis_en   = s_off;
+    assign sense_en = !s_off;
+    assign pump_en  = s_wake || s_run;
+    assign b_en     = s_run;
+    assign ser_on   = s_run && mode_deep;
+    assign par_on   = s_run && !mode_deep;
+    assign lift_en  = s_lift;
+    assign tap_w    = s_wake;
+    assign tap_d    = !s_off && !s_wake && mode_deep;
+    assign tap_s    = !s_off && !s_wake && !mode_deep;
+
+endmodule
