@@ -94,9 +94,19 @@ def instance_nodes(words):
 def parse(lines):
     """Splits lines into subcircuit bodies and the top level."""
     subcircuits, top, current = {}, [], None
+    in_control = False
     for line in lines:
         words = line.split()
         head = words[0]
+        # skip the control block: its meas, let and print lines are commands, not elements
+        if head == ".control":
+            in_control = True
+            continue
+        if head == ".endc":
+            in_control = False
+            continue
+        if in_control:
+            continue
         if head == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
             current = (words[1], ports, [])

@@ -197,6 +197,8 @@ XM d g 0 b sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .tran 0.5n 60n
 .control
 run
+meas tran gate_top max v(g)
+print gate_top
 set filetype=binary
 write soa.raw
 .endc
