@@ -12,7 +12,6 @@ module seq (
     output logic dis_en,
     output logic lift_en,
     output logic sense_en,
-    output logic tap_w,
     output logic tap_s,
     output logic tap_d,
     output logic ready
@@ -119,8 +118,8 @@ module seq (
     assign ser_on   = s_run && mode_deep;
     assign par_on   = s_run && !mode_deep;
     assign lift_en  = s_lift;
-    assign tap_w    = s_wake;
+    // the wake trip is the shallow trip, where the level shifters have swing
+    assign tap_s    = !s_off && (s_wake || !mode_deep);
     assign tap_d    = !s_off && !s_wake && mode_deep;
-    assign tap_s    = !s_off && !s_wake && !mode_deep;
 
 endmodule

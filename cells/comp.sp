@@ -1,0 +1,52 @@
+* Trip comparator
+
+.subckt comp INP EN VDDA VSS OUT
+
+* enable inverter
+XPE ENB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNE ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias, about 5 uA
+XPB PB PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB PB RB VSS sky130_fd_pr__res_xhigh_po w=0.69 l=140
+XNB RB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPBO PB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail, 4x
+XPT CS PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pair
+* Wells at VDDA: the body effect lifts the common source, which gives the load its headroom with the inputs near
+* ground. 320 um2 a side sets the pair's offset near 0.95 mV (1 sigma).
+XP1 D1 INP CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=11.6 as=13.05 pd=90.32 ps=101.61
+XP2 A VSS CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=11.6 as=13.05 pd=90.32 ps=101.61
+
+* load, long channel
+* Long devices run the load in strong inversion, so its mismatch adds little at the input. A quarter of the
+* output side is diode-connected: node A swings only a few hundred millivolts, which keeps the delay at small
+* overdrive short.
+XN3 D1 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN4 A D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XN4D A A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* second pair, PMOS, 1x bias
+XPT2 CS2 PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ1 B A CS2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ2 E D1 CS2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN5 E E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN6 B E VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* disable clamps
+XNB2 B ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNE2 E ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output gate, NOR of B and ENB
+XPO1 O1 ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO2 OUT B O1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO1 OUT B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO2 OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+* output to clkgen and level-down shifter, 100 um
+CWO OUT VSS 10f
+.ends comp

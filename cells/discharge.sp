@@ -1,0 +1,88 @@
+* Output discharge and lift
+
+.subckt discharge VNEG DIS LIFT CMP VDDA VSS
+
+* control logic, VDDA
+XPI1 DISB DIS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI1 DISB DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPI2 LIFTB LIFT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI2 LIFTB LIFT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lift enable, NOR of LIFTB and CMP
+XPN1 N1 LIFTB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPN2 LON CMP N1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNN1 LON LIFTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN2 LON CMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The stack node floats while both PMOS are off; without this cap the turn-off charge lifts it 0.5 V above VDDA.
+XCN1 N1 VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XPI3 LONB LON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI3 LONB LON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* main switch, p-well at VNEG
+* Sized for about 1 mA, 0.5 us on 118 pF: a faster edge outruns the nodes that must follow VNEG up.
+XMM VSS G VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate pull-up, cascode at VSS
+XP1 X1 DISB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 G VSS X1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate clamp to VNEG, three diodes and an enable
+* XCGE (gate at VSS) opens the clamp while VNEG is within a threshold of ground, so G at VDDA draws no current
+* in standby; by the time VDDA - VNEG can reach 5.5 V it conducts fully.
+XCG1 G G CG1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCG2 CG1 CG1 CG2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCG3 CG2 CG2 CG3 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCGE CG3 VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate pull-down
+XMPD G K VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull-down drive K
+* K is lifted by a kick from DISB through XCK, which turns XMPD on even with VNEG at ground. Once VNEG is deep,
+* the NMOS cascode (gate at VSS) and one diode hold K near 2.5 V below ground, about 3 V above VNEG, with no
+* static current. The clamp (long devices, open near ground) stops the kick and the fall of VNEG at 4 to 5 V.
+* XCK is kept small, so the kick down when DIS rises leaves K above VNEG.
+XCK DISB K sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* The hold path stays on with DIS high, so X4 never floats below a rising VNEG; its long diode keeps it to a few
+* microamps, which XMK overrides while G is high.
+XP4 X4 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 X4 VSS X5 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5 X5 X5 K VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCK1 K K CK1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK2 CK1 CK1 CK2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK3 CK2 CK2 CK3 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKE CK3 VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Kept weak, so the kick on K wins over it while G is still high.
+XMK K G VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* lift branch, about 80 uA at -5 V
+XRL VSS M VSS sky130_fd_pr__res_xhigh_po w=1.41 l=47
+XML M LG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* lift gate shifter, GND to VNEG, cascoded
+XPA YA LONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPCA ZA VSS YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCA ZA VSS LG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ZA floats while the lift is off; the cap keeps it with VNEG as the discharge lifts VNEG at 12 V/us.
+XCZA ZA VNEG sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XNA LG LGB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPB YB LON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPCB ZB VSS YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCB ZB VSS LGB VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB LGB LG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* isolation: p-well at VNEG, deep n-well at VDDA
+* The drawn wells are about 900 um2 (p-well) and 1300 um2 (deep n-well). The kit's diode divides its series
+* resistance by the area, down to 1e-12 Ohm at 900 um2, and the solver then leaves up to 90 uA of false current
+* on VNEG (about 1 uA at 1 um2). The area is therefore given as 0.01 um2 with the perimeter in full, which loses
+* about 0.3 pF of well capacitance to VDDA.
+XDPW VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=120
+XDSUB VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=145
+
+* wire loads
+* main gate, 30 um; output strap to the main switch, 100 um
+CWG G VSS 3f
+CWN VNEG VSS 15f
+* lift gate, 20 um; K, 10 um
+CWL LG VSS 2f
+CWK K VSS 1f
+.ends discharge

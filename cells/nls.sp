@@ -1,0 +1,52 @@
+* nls negative level shifter
+.subckt nls A VDDA VSS VNEG Y YB
+
+* input buffer
+Xn1 ab A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xp1 ab A VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xn2 aa ab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xp2 aa ab VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* pull-up switches from VDDA
+Xp3 wy ab VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp4 wyb aa VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* pull-downs of the idle side
+* Without them the idle x node stays charged to VDDA and its cascode holds the latch node near 0 V.
+Xn9 wy ab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn10 wyb aa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pmos cascodes, gate at VSS
+* They keep w at or above VSS while x falls to VNEG, so no oxide sees VDDA - VNEG.
+Xp5 xy VSS wy VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp6 xyb VSS wyb VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* nmos cascodes, gate at VSS
+* With the body at VNEG they lift a latch node only to about -0.9 V, so the latch needs VNEG below about -2 V to flip.
+Xn3 xy VSS ly VNEG sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xn4 xyb VSS lyb VNEG sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* latch VSS to VNEG, weak
+Xn5 ly lyb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xn6 lyb ly VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xp7 ly lyb VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xp8 lyb ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output inverters VSS to VNEG
+Xn7 Y lyb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp9 Y lyb VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xn8 YB ly VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp10 YB ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* isolated p-well in deep n-well at VDDA
+* Perimeter only: the kit's well diodes divide their series resistance by the area, and at the drawn 200 um2 the
+* solver stalls and leaks false current into VNEG.
+XD1 VNEG VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=60
+XD2 VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=70
+
+* wire load estimates 10 fF outputs, 3 fF latch
+C1 Y VSS 10f
+C2 YB VSS 10f
+C3 ly VSS 3f
+C4 lyb VSS 3f
+.ends

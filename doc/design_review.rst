@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification and the plan and working
+concrete cases through them. Nothing was simulated in the review itself. Each finding below was then fixed in the
+plan or in the design, and the last column names the bench or test that shows the fix. The evidence, with
+figures and the runs that made them, is in ``docs/review.md``.
+
+First round (R1 to R9)
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - A fixed p-well tie on a transfer switch forward-biases 0.6 to 0.9 V on every cycle, since the terminal
+       nearer VNEG is the higher one at each transfer.
+     - high
+     - Each switch's p-well is tied to its lower terminal by two cross-coupled isolated NMOS.
+     - ``soa_fwd_*`` rows of wake, series, parallel and sequence
+   * - R2
+     - An NMOS S_gnd with its source at VSS never turns on, so sub-pump B's input floats in parallel mode.
+     - high
+     - S_gnd is a 5 V PMOS with its n-well at VSS, on with its gate at VNEG.
+     - ``parallel_min``, ``parallel_max`` at 100 uA; ``soa_fwd_parallel``
+   * - R3
+     - Ripple plus three cycles of loop delay leave both bands at 10 uA.
+     - high
+     - Compensated divider, comparator output flopped in the clock generator and gating the next edge, each
+       half-cycle gated on its own, trip half a ripple toward ground.
+     - ``series_*`` and ``parallel_*`` rows at 10 and 100 uA
+   * - R4
+     - A discharge gate that never rises above VSS stalls power-down near -Vt.
+     - high
+     - Discharge gate at min(VDDA, VNEG + 4.5 V) through a PMOS cascode and a clamp to VNEG.
+     - ``pdown``, ``soa_gox_pdown``, ``soa_fwd_pdown``
+   * - R5
+     - With VREF missing, a comparator biased from VREF decides nothing and the pump runs away.
+     - high
+     - Comparator biased from VDDA through a poly resistor; with VREF at 0 V the divider reads stop.
+     - misuse bench, not built yet
+   * - R6
+     - A wake from zero lifts inner nodes above VDDA, and the mode switches have no gate swing at VNEG = 0.
+     - high
+     - Plates rest high so the first edge drives nodes down; sub-pump A runs alone until the wake trip.
+     - ``wake``, ``soa_fwd_wake``, ``soa_gox_wake``
+   * - R7
+     - Mode switches with fixed wells forward-bias as the last transfer pulls NA below VNEG.
+     - medium
+     - S_ser and S_par get dynamic wells; Ron at most 200 Ohm.
+     - ``soa_fwd_parallel``, ``soa_fwd_series``
+   * - R8
+     - An off switch sees up to 5.4 V gate to drain if the pump runs open.
+     - medium
+     - Regulation keeps the steps near abs(VNEG)/N; a clamped driver rail is the fallback.
+     - ``soa_gox_*`` rows at ff_hot
+   * - R9
+     - The sequence bench as first planned would take 38 us and push CI past 30 minutes.
+     - medium
+     - Shallow after deep is reached by the lift branch, the sequence is at most 20 us long.
+     - bench run times printed by ``.ci/run``
+
+Second round (cases 1 to 5)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 1
+     - A sequencer clocked by CLK alone never acts on EN when CLK stops with EN, and its flops power up at
+       random with EN low, so the comparator stays on in standby.
+     - high
+     - EN low resets every flop of the sequencer asynchronously (pump off, discharge on, comparator off,
+       divider taps open); the release of EN is synchronised by two flops.
+     - ``pdown`` stops CLK as EN falls; ``standby`` ramps the supplies with EN and CLK low
+   * - 2
+     - A stale comparator output after EN or DEEP changes lets READY rise before VNEG has moved.
+     - high
+     - The sequencer ignores the comparator for 7 clock cycles after every tap or switch change; READY
+       rises only after that mask with the comparator reading stop.
+     - ``sequence`` checks VNEG in its band over each interval in which READY is high
+   * - 3
+     - A wake straight into shallow mode clocks sub-pump B with NB floating, which forward-biases S_gnd.
+     - high
+     - Sub-pump B is held, in both modes, until the wake trip has been crossed and the mode switches closed.
+     - ``wake_shallow`` bench at 10 and 100 uA, with its SOA figures
+   * - 4
+     - A discharge gate with no pull-down that works at VNEG = 0 leaves the switch on, so the pump never wakes
+       a second time.
+     - high
+     - The discharge gate has its own pull-down from VDDA through a cascode and clamp, working from VNEG = 0.
+     - ``sequence`` ends with a second wake (``rewake_v``)
+   * - 5
+     - The discharge switch lifts VNEG at about 5.5 V/us and overshoots the shallow band at the trip.
+     - high
+     - A separate weak lift branch, at most 1 V/us, stopped directly by the comparator at the shallow trip;
+       READY follows only after the mask.
+     - ``sequence`` (shallow band checked from READY on)
