@@ -14,11 +14,11 @@ Rccd vccd_s vccd 1
 Vref vref_s 0 pwl(0 0 100n 1.2)
 Rref vref_s vref 1k
 
-* clock stops low as EN falls at 3 us, so the discharge must start without clock edges
+* clock stops low as EN falls at 2 us, so the discharge must start without clock edges
 Vclk clk_r 0 pulse(0 {vccd} 110n 1n 1n 24n 50n)
-Bclk clk_s 0 v = time < 3u ? v(clk_r) : 0
+Bclk clk_s 0 v = time < 2u ? v(clk_r) : 0
 Rclk clk_s clk 50
-Ven en_s 0 pwl(0 0 300n 0 301n {vccd} 3u {vccd} 3.001u 0)
+Ven en_s 0 pwl(0 0 300n 0 301n {vccd} 2u {vccd} 2.001u 0)
 Ren en_s en 50
 Vdeep deep_s 0 pwl(0 0 100n {vccd})
 Rdeep deep_s deep 50
@@ -34,14 +34,14 @@ Spre vneg pre pre_on 0 precharge
 
 .control
 set num_threads=1
-tran 0.25n 5.5u uic
+tran 0.25n 4.2u uic
 
 * EN (50 %) to within 100 mV of ground; a run that never gets there prints its own length
-meas tran vneg_at_en_v find v(vneg) at=3u
-let t_hit = 5.5u
+meas tran vneg_at_en_v find v(vneg) at=2u
+let t_hit = 4.2u
 meas tran t_hit when v(vneg)=-0.1 rise=last
-let t_off_us = (t_hit - 3.0005u) * 1e6
-if t_hit >= 5.5u
+let t_off_us = (t_hit - 2.0005u) * 1e6
+if t_hit >= 4.2u
   echo "pdown: -0.1 V not reached within the run"
 end
 print t_off_us

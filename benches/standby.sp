@@ -26,12 +26,12 @@ Cload vneg 0 100p
 
 .control
 set num_threads=1
-tran 1n 5u uic
+tran 0.25n 3.5u uic
 
 * idle current from the transient, after the supplies have settled
-meas tran i_dda avg i(vdda) from=3u to=5u
-meas tran i_ccd avg i(vccd) from=3u to=5u
-meas tran i_ref avg i(vref) from=3u to=5u
+meas tran i_dda avg i(vdda) from=2.5u to=3.5u
+meas tran i_ccd avg i(vccd) from=2.5u to=3.5u
+meas tran i_ref avg i(vref) from=2.5u to=3.5u
 let idd_ua = -(i_dda + i_ccd + i_ref) * 1e6
 print idd_ua
 set filetype=binary

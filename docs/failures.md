@@ -9,3 +9,63 @@ integration) showed EN at 1.9 V while its source was at 0 V, and a flop output a
 reset before EN rose. The same deck with the maximum step left at the output step (0.25 ns) behaved, with EN_sync
 rising on the second clock edge after EN. The cause was not found; the cells' large internal steps went unchecked.
 Every bench keeps its maximum step at 0.25 ns, which sets most of the run time.
+
+## Kit well diodes at their drawn area stall the solver
+
+The pw2dn and ps2dn diodes divide the kit's series resistance by the area, down to about 1e-12 Ohm at 900 um2.
+In the discharge bench the solver then left 76 to 90 uA of false current on VNEG, and a 1.2 us run of the whole
+circuit with the drawn areas (400 um2 wells, 12000 um2 deep n-well) had not finished after 30 minutes, where the same
+run took 66 s with token areas. Every well diode now carries area = 0.01 um2 and its full perimeter, which keeps
+the junctions that the safe-operating-area rows judge and loses some 0.1 fF/um2 of well capacitance.
+
+## Negative level shifter stuck at VNEG = -1.5 V
+
+The first nls did not switch with VNEG at -1.5 V at tt or ss_cold (74 to 102 ns at ff_hot). Its NMOS cascodes have
+their gates at VSS and their body at VNEG, so they lift a latch node only to about -0.9 V, which leaves 0.6 V of
+drive for the opposite latch device. At -2.2 V it switches in 41 to 63 ns at ss_cold. The wake trip of the plan
+(-1.5 V) was therefore moved onto the shallow trip (-2.47 V): sub-pump A wakes alone up to the shallow trip in
+both modes, and the divider lost its wake leg.
+
+## Comparator
+
+The input pair went into triode with its inputs at 0 V because the load's gate voltage was too high; its wells
+now sit at VDDA and the load is wider. The delay was 60 to 100 ns while the first stage swung rail to rail; a
+partly diode-connected load and a second PMOS pair brought it to 21 to 31 ns. With EN low it drew 64 to 84 uA
+through the second pair; those nodes are now clamped low and the output is a NOR with the inverted enable.
+The offset sigma was 2.5 mV; a 320 um2 pair and long loads brought it to 1.13 mV (24 samples, block bench).
+
+## Divider
+
+The poly's capacitance to substrate at 2.85 um width gave about 0.7 us of lag on a ramp; 1.41 um units and a
+retuned lower capacitor fixed it. One lower capacitor cannot cancel the comparator's input capacitance at both taps,
+so on slow moves TAP0 still runs 35 to 95 ns early at the deep tap and about 95 ns late at the shallow one.
+
+## Discharge
+
+A 38 ns discharge left inner nodes below a rising VNEG (0.67 V forward bias) and put 6 to 8 V on oxide; a smaller
+main switch (0.5 us for 118 pF), a smaller kick capacitor and a held bias node fixed it. Gate clamps of four or
+five diodes clamped at 6.8 to 8 V (body effect) or leaked 3 uA in standby at ff_hot; three diodes and a device
+gated at VSS fixed both. The off gate drooped from 3.5 V to 1 V above VNEG within 40 us; an NMOS cascode and diode
+hold path now keep it. A floating node in the lift gate's PMOS stack rose 0.5 V above VDDA at turn-off, and one in
+the lift level shifter fell 0.41 V below VNEG at ss_cold; a small capacitor on each fixed them.
+
+## Clock generator and level shifters
+
+lvlup and lvldn idled at 78 nA at ff_hot with thin-oxide inverters on VCCD; thick-oxide devices there give 0.9 nA.
+The clock generator cut 4 pulses short at ff_hot when an asynchronous reset on a falling PEN hit a pulse in
+progress; the clock gate and reset now follow PEN late on its fall. Plate edges were 3.8 to 4.1 ns until the final
+drivers were made 1.5 times larger (2.5 to 2.9 ns at 6.5 pF).
+
+## Pump core
+
+- Sub-pump B collapsed into a wire, with neighbouring nodes 9 V apart on a gate, because the gate reset cannot pull
+  a gate down when both terminals move together. Two small gate diodes (gate to b, b to gate) were added.
+- B's input switch stayed off during wake with n1 at +2.8 V, because b never fell below a and the reset never fired;
+  the b-to-gate diode was widened to 1 um.
+- B joining at VNEG = -0.5 V pushed NB to +0.4 V and forward-biased the drain of S_gnd. B now joins only after the
+  wake trip, and NA and NB carry 2 pF tank capacitors; at ff_hot the block bench still shows NB at +0.55 V.
+- Switches conducted backward while b's plate fell because a 1 um gate reset was too slow; it is 4 um now.
+- Forward bias of 0.56 to 0.84 V stays in every block run. While a boost rises with both terminals nearly equal,
+  neither MOS well tie conducts, and the gate couples the p-well above both terminals; when the boost falls, the
+  gate ends below the well and the reset device's drain junction conducts. MOS ties act only beyond a threshold,
+  so they cannot hold 0.3 V. This is open.
