@@ -1,4 +1,4 @@
-* negpump parallel regulation, output precharged near -2.5 V
+* negpump parallel regulation, output precharged near -2.5 V, below the wake trip
 .include cells/negpump.sp
 .include build/saves/negpump.save
 .save i(vdda) i(vccd) i(vref) v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
@@ -17,7 +17,7 @@ Rref vref_s vref 1k
 * clock and controls, 50 Ohm and 1 ns edges
 Vclk clk_s 0 pulse(0 {vccd} 110n 1n 1n 24n 50n)
 Rclk clk_s clk 50
-Ven en_s 0 pwl(0 0 300n 0 301n {vccd})
+Ven en_s 0 pwl(0 0 400n 0 401n {vccd})
 Ren en_s en 50
 Vdeep deep_s 0 0
 Rdeep deep_s deep 50
@@ -25,9 +25,9 @@ Rdeep deep_s deep 50
 * load
 Cload vneg 0 100p
 
-* precharge, held against the discharge until the sequencer has left reset
-Vpre pre 0 pwl(0 0 100n -2.3)
-Vpre_on pre_on 0 pwl(0 1 700n 1 701n 0)
+* precharge, ramped once the supplies are up and held against the discharge until the sequencer has left reset
+Vpre pre 0 pwl(0 0 100n 0 300n -2.6)
+Vpre_on pre_on 0 pwl(0 1 800n 1 801n 0)
 Spre vneg pre pre_on 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
 Iload 0 vneg {iload}

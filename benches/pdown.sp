@@ -18,7 +18,7 @@ Rref vref_s vref 1k
 Vclk clk_r 0 pulse(0 {vccd} 110n 1n 1n 24n 50n)
 Bclk clk_s 0 v = time < 2u ? v(clk_r) : 0
 Rclk clk_s clk 50
-Ven en_s 0 pwl(0 0 300n 0 301n {vccd} 2u {vccd} 2.001u 0)
+Ven en_s 0 pwl(0 0 400n 0 401n {vccd} 2u {vccd} 2.001u 0)
 Ren en_s en 50
 Vdeep deep_s 0 pwl(0 0 100n {vccd})
 Rdeep deep_s deep 50
@@ -26,9 +26,9 @@ Rdeep deep_s deep 50
 * no load but the capacitor
 Cload vneg 0 100p
 
-* precharge, held against the discharge until the sequencer has left reset
-Vpre pre 0 pwl(0 0 100n -4.8)
-Vpre_on pre_on 0 pwl(0 1 700n 1 701n 0)
+* precharge, ramped once the supplies are up and held against the discharge until the sequencer has left reset
+Vpre pre 0 pwl(0 0 100n 0 300n -4.8)
+Vpre_on pre_on 0 pwl(0 1 800n 1 801n 0)
 Spre vneg pre pre_on 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
 

@@ -1,6 +1,6 @@
-* Trip comparator
+* Trip comparators
 
-.subckt comp INP EN VDDA VSS OUT
+.subckt comp_core INP EN VDDA VSS OUT
 
 * enable inverter
 XPE ENB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,9 +17,10 @@ XPT CS PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 
 * input pair
 * Wells at VDDA: the body effect lifts the common source, which gives the load its headroom with the inputs near
-* ground. 320 um2 a side sets the pair's offset near 0.95 mV (1 sigma).
-XP1 D1 INP CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=11.6 as=13.05 pd=90.32 ps=101.61
-XP2 A VSS CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 nf=8 ad=11.6 as=13.05 pd=90.32 ps=101.61
+* ground. 80 um2 a side keeps the charge that the pair draws from the tap at enable small, since the divider
+* takes microseconds to lose it; the offset is about 2 mV (1 sigma), 10 mV at VNEG in deep mode at 3 sigma.
+XP1 D1 INP CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=5.8 as=6.53 pd=45.16 ps=50.8
+XP2 A VSS CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=5.8 as=6.53 pd=45.16 ps=50.8
 
 * load, long channel
 * Long devices run the load in strong inversion, so its mismatch adds little at the input. A quarter of the
@@ -48,5 +49,26 @@ XNO2 OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * wire loads
 * output to clkgen and level-down shifter, 100 um
+CWO OUT VSS 10f
+.ends comp_core
+
+* one comparator for each string, both running while EN, the output taken from the selected one
+.subckt comp INS IND SELS SELD EN VDDA VSS OUT
+XCS INS EN VDDA VSS OS comp_core
+XCD IND EN VDDA VSS OD comp_core
+
+* output select, OUT = SELS.OS + SELD.OD
+XPA1 M1 SELS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA2 M1 OS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB1 OB SELD M1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB2 OB OD M1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA1 OB SELS N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA2 N1 OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB1 OB SELD N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB2 N2 OD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPO OUT OB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO OUT OB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load, output to clkgen, discharge and level-down shifter, 100 um
 CWO OUT VSS 10f
 .ends comp

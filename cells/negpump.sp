@@ -17,8 +17,8 @@ Xup_ts tap_s VCCD VDDA VSS tap_s_h lvlup
 Xup_td tap_d VCCD VDDA VSS tap_d_h lvlup
 
 * sensing
-Xdiv VREF tap_s_h tap_d_h tap0 VNEG VDDA VSS divider
-Xcomp tap0 sense_en_h VDDA VSS cmp_h comp
+Xdiv VREF tap_s_h tap_d_h taps tapd VNEG VDDA VSS divider
+Xcomp taps tapd tap_s_h tap_d_h sense_en_h VDDA VSS cmp_h comp
 Xdn_cmp cmp_h VDDA VCCD VSS comp_q lvldn
 
 * phases

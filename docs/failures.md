@@ -69,3 +69,16 @@ drivers were made 1.5 times larger (2.5 to 2.9 ns at 6.5 pF).
   neither MOS well tie conducts, and the gate couples the p-well above both terminals; when the boost falls, the
   gate ends below the well and the reset device's drain junction conducts. MOS ties act only beyond a threshold,
   so they cannot hold 0.3 V. This is open.
+
+## Divider settling after a change of tap
+
+With one string and the reference moved between its deep and shallow taps, the sequence bench at tt (run of the
+schematic, `signoff sim ... sequence --corner tt`) raised READY in shallow mode with VNEG at -3.41 to -3.54 V.
+A change of tap releases a node of the string, whose compensation capacitors then hold the old mode's charge:
+at VNEG = -5 V the shallow tap read 0 V where the resistors say -0.83 V, and the error decayed with the string's
+2.7 us time constant. The parallel bench settled at -2.97 V for the same reason after the comparator, with its
+320 um2 input pair, kicked the tap by about +0.27 V at enable. The divider is now two strings, one a mode, both
+at VREF while the sensing runs and at VSS in standby, so a change of mode steps no node of either; one comparator
+sits on each string and the mode picks its output. The unit resistor went from 90 to 160 kOhm so that both strings
+draw 3 uA from VREF at VNEG = -5.25 V, and the input pairs shrank to 80 um2. In a block run of the new divider with
+both comparators at tt, the deep trip read -4.953 V and the shallow trip -2.500 V on slow ramps 2 us after enable.
