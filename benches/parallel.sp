@@ -34,21 +34,21 @@ Iload 0 vneg {iload}
 
 .control
 set num_threads=1
-tran 0.25n 3.5u uic
+tran 0.25n 3u uic
 
 * band from the first READY on, ripple included
-let t_ready = 3.4u
+let t_ready = 2.9u
 meas tran t_ready when v(ready)=0.8 rise=1
-if t_ready >= 3.4u
+if t_ready >= 2.9u
   echo "READY did not rise: the band is taken over the last 100 ns"
 end
-meas tran vout_min_v min v(vneg) from=$&t_ready to=3.5u
-meas tran vout_max_v max v(vneg) from=$&t_ready to=3.5u
+meas tran vout_min_v min v(vneg) from=$&t_ready to=3u
+meas tran vout_max_v max v(vneg) from=$&t_ready to=3u
 
 * supply current drawn from VDDA, VCCD and VREF over the same window
-meas tran i_dda avg i(vdda) from=$&t_ready to=3.5u
-meas tran i_ccd avg i(vccd) from=$&t_ready to=3.5u
-meas tran i_ref avg i(vref) from=$&t_ready to=3.5u
+meas tran i_dda avg i(vdda) from=$&t_ready to=3u
+meas tran i_ccd avg i(vccd) from=$&t_ready to=3u
+meas tran i_ref avg i(vref) from=$&t_ready to=3u
 let idd_ma = -(i_dda + i_ccd + i_ref) * 1e3
 print idd_ma
 print t_ready

@@ -34,17 +34,18 @@ Spre vneg pre pre_on 0 precharge
 
 .control
 set num_threads=1
-tran 0.25n 4.2u uic
+tran 0.25n 3u uic
 
-* EN (50 %) to within 100 mV of ground; a run that never gets there prints its own length
+* EN (50 %) to within 100 mV of ground; a run that never gets there prints no figure
 meas tran vneg_at_en_v find v(vneg) at=2u
-let t_hit = 4.2u
+let t_hit = -1
 meas tran t_hit when v(vneg)=-0.1 rise=last
-let t_off_us = (t_hit - 2.0005u) * 1e6
-if t_hit >= 4.2u
+if t_hit > 0
+  let t_off_us = (t_hit - 2.0005u) * 1e6
+  print t_off_us
+else
   echo "pdown: -0.1 V not reached within the run"
 end
-print t_off_us
 set filetype=binary
 write soa.raw
 .endc

@@ -30,15 +30,16 @@ Iload 0 vneg {iload}
 set num_threads=1
 tran 0.25n 10.7u uic
 
-* enable (50 %) to the first crossing of -4.75 V; a run that never gets there prints its own length
+* enable (50 %) to the first crossing of -4.75 V; a run that never gets there prints no figure
 let t_en = 200.5n
-let t_hit = 10.7u
+let t_hit = -1
 meas tran t_hit when v(vneg)=-4.75 fall=1
-let t_wake_us = (t_hit - t_en) * 1e6
-if t_hit >= 10.7u
+if t_hit > 0
+  let t_wake_us = (t_hit - t_en) * 1e6
+  print t_wake_us
+else
   echo "wake: -4.75 V not reached within the run"
 end
-print t_wake_us
 set filetype=binary
 write soa.raw
 .endc

@@ -28,17 +28,18 @@ Iload 0 vneg {iload}
 
 .control
 set num_threads=1
-tran 0.25n 6u uic
+tran 0.25n 4u uic
 
-* enable (50 %) to the first crossing of -2.375 V; a run that never gets there prints its own length
+* enable (50 %) to the first crossing of -2.375 V; a run that never gets there prints no figure
 let t_en = 200.5n
-let t_hit = 6u
+let t_hit = -1
 meas tran t_hit when v(vneg)=-2.375 fall=1
-let t_wake_us = (t_hit - t_en) * 1e6
-if t_hit >= 6u
+if t_hit > 0
+  let t_wake_us = (t_hit - t_en) * 1e6
+  print t_wake_us
+else
   echo "wake: -2.375 V not reached within the run"
 end
-print t_wake_us
 set filetype=binary
 write soa.raw
 .endc

@@ -108,3 +108,31 @@ Second round (cases 1 to 5)
      - A separate weak lift branch, at most 1 V/us, stopped directly by the comparator at the shallow trip;
        READY follows only after the mask.
      - ``sequence`` (shallow band checked from READY on)
+
+Changes after review
+--------------------
+
+Two changes to the plan came out of block and whole-circuit runs. They carry the same kind of review line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - C1
+     - The negative level shifter does not switch with VNEG at -1.5 V (tt, ss_cold), so a wake trip at -1.5 V
+       leaves the mode switches without drive.
+     - high
+     - The wake trip is the shallow trip (-2.47 V). This leaves the shallow wake under a 100 uA load open:
+       sub-pump A alone cannot pull VNEG to -2.47 V against it.
+     - ``wake_shallow`` row at 10 and 100 uA (open at 100 uA)
+   * - C2
+     - One string with the reference moved between taps leaves a released node whose capacitors hold the old
+       mode's charge; the shallow level read -3.4 V in the sequence bench at tt.
+     - high
+     - Two strings, both on while the sensing runs, one comparator on each, the mode picks the output.
+     - ``sequence`` steps 3 and 4; ``parallel_*`` rows

@@ -82,3 +82,10 @@ at VREF while the sensing runs and at VSS in standby, so a change of mode steps 
 sits on each string and the mode picks its output. The unit resistor went from 90 to 160 kOhm so that both strings
 draw 3 uA from VREF at VNEG = -5.25 V, and the input pairs shrank to 80 um2. In a block run of the new divider with
 both comparators at tt, the deep trip read -4.953 V and the shallow trip -2.500 V on slow ramps 2 us after enable.
+
+## Boost driver that holds its line
+
+The boost lines dip 0.83 to 0.85 V below VSS in every whole-circuit run at tt (worst forward bias of the runs of
+the schematic, the drain of the boost driver's NMOS in clkgen), as the switch gates that they feed fall by a
+plate swing. A driver of 10/8 um (from 2.6/6.5 um) slowed a 0.6 us run of the series bench from 40 s to 280 s, and
+was taken back; the forward bias is open.
