@@ -17,9 +17,9 @@ Rref vref_s vref 1k
 * clock and controls, 50 Ohm and 1 ns edges
 Vclk clk_s 0 pulse(0 {vccd} 110n 1n 1n 24n 50n)
 Rclk clk_s clk 50
-Ven en_s 0 pwl(0 0 200n 0 201n {vccd} 15.2u {vccd} 15.201u 0 16.2u 0 16.201u {vccd})
+Ven en_s 0 pwl(0 0 200n 0 201n {vccd} 16u {vccd} 16.001u 0 17u 0 17.001u {vccd})
 Ren en_s en 50
-Vdeep deep_s 0 pwl(0 0 100n {vccd} 6.3u {vccd} 6.301u 0 11.6u 0 11.601u {vccd})
+Vdeep deep_s 0 pwl(0 0 100n {vccd} 6.3u {vccd} 6.301u 0 12.4u 0 12.401u {vccd})
 Rdeep deep_s deep 50
 
 * load
@@ -28,7 +28,7 @@ Iload 0 vneg 10u
 
 .control
 set num_threads=1
-tran 0.25n 19u uic
+tran 0.25n 19.8u uic
 
 * READY edges; a missing edge leaves -1
 let t_r1 = -1
@@ -57,7 +57,7 @@ if t_r1 > 0 and t_r1 < 6.3u and t_f1 > t_r1
     let steps = 2
   end
 end
-if steps = 2 and t_r2 > 6.3u and t_r2 < 11.6u and t_f2 > t_r2
+if steps = 2 and t_r2 > 6.3u and t_r2 < 12.4u and t_f2 > t_r2
   meas tran s_lo min v(vneg) from=$&t_r2 to=$&t_f2
   meas tran s_hi max v(vneg) from=$&t_r2 to=$&t_f2
   let shallow_v = (s_lo + s_hi) / 2
@@ -65,19 +65,19 @@ if steps = 2 and t_r2 > 6.3u and t_r2 < 11.6u and t_f2 > t_r2
     let steps = 3
   end
 end
-if steps = 3 and t_r3 > 11.6u and t_r3 < 15.2u
-  meas tran e_lo min v(vneg) from=$&t_r3 to=15.2u
-  meas tran e_hi max v(vneg) from=$&t_r3 to=15.2u
+if steps = 3 and t_r3 > 12.4u and t_r3 < 16u
+  meas tran e_lo min v(vneg) from=$&t_r3 to=16u
+  meas tran e_hi max v(vneg) from=$&t_r3 to=16u
   if e_lo >= -5.25 and e_hi <= -4.75
     let steps = 4
   end
 end
-if steps = 4 and t_off > 15.2u and t_off < 16.2u
+if steps = 4 and t_off > 16u and t_off < 17u
   let steps = 5
 end
 
 * second wake from the discharged state
-meas tran rewake_v min v(vneg) from=16.2u to=19u
+meas tran rewake_v min v(vneg) from=17u to=19.8u
 
 print steps deep_v shallow_v rewake_v
 echo "steps_ok = $&steps"

@@ -28,7 +28,7 @@ Iload 0 vneg {iload}
 
 .control
 set num_threads=1
-tran 0.25n 10.7u uic
+tran 0.25n 10.3u uic
 
 * enable (50 %) to the first crossing of -4.75 V; a run that never gets there prints no figure
 let t_en = 200.5n

@@ -1,6 +1,6 @@
 * Output discharge and lift
 
-.subckt discharge VNEG DIS LIFT CMP VDDA VSS
+.subckt discharge VNEG NB DIS LIFT CMP VDDA VSS
 
 * control logic, VDDA
 XPI1 DISB DIS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,6 +20,11 @@ XNI3 LONB LON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * main switch, p-well at VNEG
 * Sized for about 1 mA, 0.5 us on 118 pF: a faster edge outruns the nodes that must follow VNEG up.
 XMM VSS G VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sub-pump B's input to VSS, on the same gate and in the same p-well
+* Sub-pump B is an island while S_gnd and S_ser are off: the plates rising with VDDA at power-up lift it about
+* 1 V, and it could only leave through S_gnd's drain junction. NB never falls below VNEG, so the well stays reversed.
+XMB VSS G NB VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate pull-up, cascode at VSS
 XP1 X1 DISB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,8 +59,8 @@ XCKE CK3 VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 * Kept weak, so the kick on K wins over it while G is still high.
 XMK K G VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* lift branch, about 80 uA at -5 V
-XRL VSS M VSS sky130_fd_pr__res_xhigh_po w=1.41 l=47
+* lift branch, about 90 uA at -5 V, under 1 V/us on 118 pF at every corner
+XRL VSS M VSS sky130_fd_pr__res_xhigh_po w=1.41 l=40
 XML M LG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * lift gate shifter, GND to VNEG, cascoded

@@ -34,6 +34,6 @@ Xnls_ser ser_on_h VDDA VSS VNEG g_ser g_ser_b nls
 Xnls_par par_on_h VDDA VSS VNEG g_par g_gnd nls
 
 * power-down and lift
-Xdis VNEG dis_en_h lift_en_h cmp_h VDDA VSS discharge
+Xdis VNEG nb dis_en_h lift_en_h cmp_h VDDA VSS discharge
 
 .ends negpump
