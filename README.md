@@ -18,7 +18,7 @@ from SystemVerilog to the kit's 1.8 V cells handles enable, mode change, dischar
   clkgen --PA/BA--> subpump A --NA-- modesw --NB-- subpump B --> VNEG -- 100 pF + load
     ^     --PB/BB---------------------------------^            |
     |                nls (GND..VNEG) --> S_ser S_par S_gnd       |
-    +------ comp <-- TAP0 -- divider (VREF, tap by mode) --------+
+    +-- comp x2 <-- TAPS, TAPD -- divider (two strings from VREF) -+
                              discharge (power-down, lift) -------+
 ```
 
@@ -32,13 +32,61 @@ from SystemVerilog to the kit's 1.8 V cells handles enable, mode change, dischar
 | CLK | input | 1.8 V logic | 20 MHz clock |
 | EN | input | 1.8 V logic | 1 runs, 0 discharges and stands by (resets the sequencer at once) |
 | DEEP | input | 1.8 V logic | 1 series (-5.0 V), 0 parallel (-2.5 V) |
-| VREF | input | 1.2 V | reference, loaded only while EN is high |
+| VREF | input | 1.2 V | reference, loaded with up to 3 uA only while EN is high |
 | VNEG | output | -5.25 to 0 V | negative output |
 | READY | output | 1.8 V logic | VNEG is in the band of the mode asked for |
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: no layout is drawn yet. Stretch rows gate nothing; the mismatch rows
+(`*_mc_*`) list their 8 samples at tt.
+
+| Row | Limit | Unit | At tt | Worst (where) | Status |
+|---|---|---|---|---|---|
+| function_tt | at least 5, at most 5 |  | 5 | 5 (tt) | met on the schematic |
+| function | at least 5, at most 5 |  | 5 | 5 (tt) | met on the schematic |
+| series_min | at least -5.25, at most -4.75 | V | -4.985 | -4.9669 (ss_cold iload=10u) | met on the schematic |
+| series_max | at least -5.25, at most -4.75 | V | -4.919 | -4.9004 (ss_cold iload=10u) | met on the schematic |
+| parallel_min | at least -2.8, at most -2.2 | V | -2.611, -2.576 | -2.6107 (tt iload=10u) | met on the schematic |
+| parallel_max | at least -2.8, at most -2.2 | V | -2.479, -2.402 | -2.4017 (tt iload=100u) | met on the schematic |
+| wake | at most 10 | us | 5.003 | 5.4009 (ss_cold iload=10u) | met on the schematic |
+| pdown | at most 2 | us | 0.4074 | 0.46499 (ff_hot) | met on the schematic |
+| soa_fwd_sequence | at most 0.3 | V | 0.8537 | 0.9507 (ss_cold) | missed on the schematic |
+| soa_gox_sequence | at most 5.5 | V | 5.431 | 5.5862 (ff_hot) | missed on the schematic |
+| soa_fwd_wake | at most 0.3 | V | 0.8618 | 0.9507 (ss_cold iload=10u) | missed on the schematic |
+| soa_gox_wake | at most 5.5 | V | 5.431 | 5.5862 (ff_hot iload=10u) | missed on the schematic |
+| soa_fwd_series | at most 0.3 | V | 0.8452 | 0.9268 (ss_cold iload=10u) | missed on the schematic |
+| soa_gox_series | at most 5.5 | V | 6.343 | 7.3865 (ss_cold iload=10u) | missed on the schematic |
+| soa_fwd_parallel | at most 0.3 | V | 0.854, 0.8438 | 1.1522 (ss_cold iload=100u) | missed on the schematic |
+| soa_gox_parallel | at most 5.5 | V | 5.154, 5.147 | 5.4383 (ff_hot iload=10u) | met on the schematic |
+| soa_fwd_pdown | at most 0.3 | V | 0.8287 | 0.9179 (ss_cold) | missed on the schematic |
+| soa_gox_pdown | at most 5.5 | V | 6.638 | 7.5949 (ss_cold) | missed on the schematic |
+| soa_fwd_standby | at most 0.3 | V | 0.5057 | 0.6382 (ss_cold) | missed on the schematic |
+| soa_gox_standby | at most 5.5 | V | 3.3 | 3.6004 (ff_hot) | met on the schematic |
+| standby | at most 1 | uA | 8.284 | 12.817 (ss_cold) | missed on the schematic |
+| idd_parallel | at most 2 | mA | 0.5614 | 0.56139 (tt iload=100u) | met on the schematic |
+| series_mc_min | at least -5.25, at most -4.75 | V | -4.995, -4.996, -4.975, -4.999, -4.991, -4.979, -4.992, -5.008 | -4.975 (tt iload=10u sample 3) | met on the schematic |
+| series_mc_max | at least -5.25, at most -4.75 | V | -4.927, -4.933, -4.908, -4.932, -4.928, -4.916, -4.927, -4.938 | -4.9076 (tt iload=10u sample 3) | met on the schematic |
+| parallel_mc_min | at least -2.8, at most -2.2 | V | -2.548, -2.602, -2.547, -2.583, -2.611, -2.601, -2.619, -2.545, -2.575, -2.578, -2.57, -2.581, -2.581, -2.579, -2.59, -2.568 | -2.6192 (tt iload=10u sample 7) | met on the schematic |
+| parallel_mc_max | at least -2.8, at most -2.2 | V | -2.474, -2.449, -2.473, -2.446, -2.48, -2.483, -2.487, -2.471, -2.399, -2.408, -2.39, -2.394, -2.404, -2.415, -2.42, -2.397 | -2.3901 (tt iload=100u sample 3) | met on the schematic |
+| model_wake | at most 15 | % | - |  () | not measured |
+| seq_bench | at least 0, at most 0 |  | - |  () | not measured |
+| seq_reset | at least 0, at most 0 |  | - |  () | not measured |
+| flow_route | at least 0, at most 0 |  | - |  () | not measured |
+| flow_setup_slow | at least 0 | ns | - |  () | not measured |
+| flow_hold_slow | at least 0 | ns | - |  () | not measured |
+| flow_setup_fast | at least 0 | ns | - |  () | not measured |
+| flow_hold_fast | at least 0 | ns | - |  () | not measured |
+| flow_derate | at least 5 | % | - |  () | not measured |
+| parallel_150u_min | at least -2.8, at most -2.2 | V | -2.554 | -1.7786 (ss_cold iload=150u) | missed on the schematic (stretch) |
+| parallel_150u_max | at least -2.8, at most -2.2 | V | -2.386 | -1.733 (ss_cold iload=150u) | missed on the schematic (stretch) |
+| wake_5us | at most 5 | us | 5.003 | 5.4009 (ss_cold iload=10u) | missed on the schematic (stretch) |
+| soa_fwd_wake_shallow | at most 0.3 | V | 0.8537, 0.828 | 0.9507 (ss_cold iload=10u) | missed on the schematic |
+| soa_gox_wake_shallow | at most 5.5 | V | 5.431, 5.429 | 5.5862 (ff_hot iload=10u) | missed on the schematic |
+| rewake | at most -1.5 | V | -2.471 | -2.457 (ff_hot) | met on the schematic |
+| wake_shallow | at most 10 | us | - |  () | not measured |
+
+Generated by `scripts/results_table.py` from the `.ci/run` of commit fc1fb47 on a clean clone with an empty HOME (2026-12-23, 37 min); its last line: SIGNOFF OPEN.
 
 ## Building and testing
 

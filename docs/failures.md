@@ -89,3 +89,20 @@ The boost lines dip 0.83 to 0.85 V below VSS in every whole-circuit run at tt (w
 the schematic, the drain of the boost driver's NMOS in clkgen), as the switch gates that they feed fall by a
 plate swing. A driver of 10/8 um (from 2.6/6.5 um) slowed a 0.6 us run of the series bench from 40 s to 280 s, and
 was taken back; the forward bias is open.
+
+## Lift too slow at ss_cold
+
+In the first whole signoff run (commit before the fix, `signoff run signoff/negpump.toml` in the working copy),
+the sequence made 2 of its 5 steps at ss_cold: READY came back in shallow mode only after DEEP had risen again,
+because the lift is a resistor whose current falls as VNEG nears the shallow trip. The lift resistor went from 47
+to 40 um (about 90 uA at -5 V, under 1 V/us on 118 pF) and DEEP returns 0.4 us later in the bench. A run of the
+sequence at ss_cold (`signoff sim signoff/negpump.toml sequence --corner ss_cold`) then made 5 of 5, with READY in
+shallow mode at 11.41 us against DEEP rising at 12.4 us.
+
+## Sub-pump B floats at power-up
+
+With EN and CLK low, the plates rise with VDDA and lift every stage node. Sub-pump B, with S_gnd and S_ser off, is
+an island that could only leave through S_gnd's drain junction (0.74 V forward at tt in the standby bench). The
+discharge block now pulls NB to VSS on its own gate, in its own p-well at VNEG; the standby bench at tt then showed
+0.51 V (at T1 of sub-pump B). The power-up charge still decays through junctions for microseconds, so the
+standby bench reads 4 to 10 uA at 2.5 to 3.5 us; that row is open.
