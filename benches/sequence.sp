@@ -2,7 +2,7 @@
 .include cells/negpump.sp
 .include build/saves/negpump.save
 .save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
-.options interp klu
+.options klu
 
 Xdut vdda vccd 0 clk en deep vref vneg ready negpump
 
@@ -28,7 +28,7 @@ Iload 0 vneg 10u
 
 .control
 set num_threads=1
-tran 0.25n 19.8u uic
+tran 0.25n 19.8u 0 1n uic
 
 * READY edges; a missing edge leaves -1
 let t_r1 = -1

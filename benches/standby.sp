@@ -2,7 +2,7 @@
 .include cells/negpump.sp
 .include build/saves/negpump.save
 .save i(vdda) i(vccd) i(vref) v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
-.options interp klu
+.options klu
 
 Xdut vdda vccd 0 clk en deep vref vneg ready negpump
 
@@ -26,12 +26,17 @@ Cload vneg 0 100p
 
 .control
 set num_threads=1
-tran 0.25n 3.5u uic
+* the power-up charge on the stage nodes leaves through reverse-biased junctions for tens of microseconds;
+* nothing switches after the ramp, so the step may grow
+tran 1n 40u 0 20n uic
 
-* idle current from the transient, after the supplies have settled
-meas tran i_dda avg i(vdda) from=2.5u to=3.5u
-meas tran i_ccd avg i(vccd) from=2.5u to=3.5u
-meas tran i_ref avg i(vref) from=2.5u to=3.5u
+* idle current from the transient, after the power-up charge has gone
+meas tran i_dda avg i(vdda) from=35u to=40u
+meas tran i_ccd avg i(vccd) from=35u to=40u
+meas tran i_ref avg i(vref) from=35u to=40u
+meas tran i_dda_early avg i(vdda) from=2.5u to=3.5u
+let idd_early_ua = -i_dda_early * 1e6
+print idd_early_ua
 let idd_ua = -(i_dda + i_ccd + i_ref) * 1e6
 print idd_ua
 set filetype=binary

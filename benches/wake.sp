@@ -1,10 +1,12 @@
 * negpump wake-up from zero in deep mode
-.include cells/negpump.sp
-.include build/saves/negpump.save
+.include build/negpump_cosim.sp
+.include benches/seq_cosim.sp
+.include build/saves/negpump_cosim.save
 .save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
-.options interp klu
+* xspice bridges would cut trtol to 1 and triple the time points; the analog parts keep the usual 7
+.options klu xtrtol=7
 
-Xdut vdda vccd 0 clk en deep vref vneg ready negpump
+Xdut vdda vccd 0 clk en deep vref vneg ready negpump_cosim
 
 * supplies and reference, ramped so that the run starts from a known state
 Vdda vdda_s 0 pwl(0 0 100n {vdd})
@@ -28,7 +30,9 @@ Iload 0 vneg {iload}
 
 .control
 set num_threads=1
-tran 0.25n 10.3u uic
+* stop once VNEG is well past the crossing, or at the limit
+stop when v(vneg) < -4.85
+tran 0.25n 10.3u 0 1n uic
 
 * enable (50 %) to the first crossing of -4.75 V; a run that never gets there prints no figure
 let t_en = 200.5n

@@ -48,6 +48,10 @@ Xt3 mb s CP CN VDDA VSS clkgen_tg
 Xg2 s R Q VDDA VSS clkgen_nor2
 Xi2 Q sf VDDA VSS clkgen_inv wn=0.42 wp=0.42 l=1
 Xt4 sf s CN CP VDDA VSS clkgen_tg
+* The clock edges inject charge into m and s while both gates of a pair are moving; 20 fF each keeps them
+* within 0.3 V of the rails.
+Xcm m VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcs s VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends
 
 * delay stage, two loaded inverters
@@ -62,10 +66,17 @@ Xc2 Y VSS sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 * Plate window is (late, early) taps, boost window (latest, earliest) taps, both qualified by the flop.
 .subckt clkgen_phase TA TB TC TE EN P B VDDA VSS wf=16
 Xg1 TA TB EN pn VDDA VSS clkgen_nand3 wn=2 wp=2
-Xi1 pn pd VDDA VSS clkgen_inv wn={wf/3} wp={wf*0.8}
-Xi2 pd P VDDA VSS clkgen_inv wn={wf*1.5} wp={wf*3.6}
+* plate fall slowed to about 3 ns by a weak pull-up on the driver's gate
+* The p-well ties follow a falling stage node only once it is a threshold past the other terminal, so a 1 ns
+* fall left the wells 0.7 V above it. The final NMOS stays wide for the transfer current.
+Xn1 pd pn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wf/3} l=0.5 ad={0.29*wf/3} as={0.29*wf/3} pd={2*(wf/3+0.29)} ps={2*(wf/3+0.29)}
+Xp1 pd pn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xi2 pd P VDDA VSS clkgen_inv wn={wf*0.6} wp={wf*3.6}
 Xg2 TC TE EN bn VDDA VSS clkgen_nand3 wn=2 wp=2
-Xi3 bn B VDDA VSS clkgen_inv wn=2.6 wp=6.5
+* boost driver, 8 um pull-down
+* A stage node falling by a plate swing pulls its switch gate down with it, and the gate returns up to 1.7 mA
+* through its boost cap; the line must stay within 0.3 V of VSS (0.23 V at ss_cold in the sub-pump bench).
+Xi3 bn B VDDA VSS clkgen_inv wn=8 wp=6.5
 .ends
 
 .subckt clkgen CK RUN PEN BEN VDDA VSS PA1 PA2 BA1 BA2 PB1 PB2 BB1 BB2

@@ -1,6 +1,6 @@
 * Trip comparators
 
-.subckt comp_core INP EN VDDA VSS OUT
+.subckt comp_core INP INN EN VDDA VSS OUT
 
 * enable inverter
 XPE ENB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,7 +20,7 @@ XPT CS PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 * ground. 80 um2 a side keeps the charge that the pair draws from the tap at enable small, since the divider
 * takes microseconds to lose it; the offset is about 2 mV (1 sigma), 10 mV at VNEG in deep mode at 3 sigma.
 XP1 D1 INP CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=5.8 as=6.53 pd=45.16 ps=50.8
-XP2 A VSS CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=5.8 as=6.53 pd=45.16 ps=50.8
+XP2 A INN CS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=5.8 as=6.53 pd=45.16 ps=50.8
 
 * load, long channel
 * Long devices run the load in strong inversion, so its mismatch adds little at the input. A quarter of the
@@ -52,23 +52,44 @@ XNO2 OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 CWO OUT VSS 10f
 .ends comp_core
 
-* one comparator for each string, both running while EN, the output taken from the selected one
-.subckt comp INS IND SELS SELD EN VDDA VSS OUT
-XCS INS EN VDDA VSS OS comp_core
-XCD IND EN VDDA VSS OD comp_core
+* one comparator for each tap, all running while EN, the output taken from the selected one
+.subckt comp INW INS IND SELW SELS SELD EN VREF VDDA VSS OUT REFOK
+XCW INW VSS EN VDDA VSS OW comp_core
+XCS INS VSS EN VDDA VSS OS comp_core
+XCD IND VSS EN VDDA VSS OD comp_core
 
-* output select, OUT = SELS.OS + SELD.OD
-XPA1 M1 SELS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA2 M1 OS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB1 OB SELD M1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB2 OB OD M1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNA1 OB SELS N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNA2 N1 OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB1 OB SELD N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB2 N2 OD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPO OUT OB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO OUT OB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output select, OUT = SELW.OW + SELS.OS + SELD.OD
+XPW1 NW SELW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPW2 NW OW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNW1 NW SELW MW VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNW2 MW OW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS1 NS SELS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS2 NS OS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS1 NS SELS MS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS2 MS OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1 ND SELD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD2 ND OD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND1 ND SELD MD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND2 MD OD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPO1 OUT NW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO2 OUT NS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO3 OUT ND VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO1 OUT NW MO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO2 MO1 NS MO2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNO3 MO2 ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* reference present: VREF against a fifth of VDDA (0.60 to 0.72 V)
+* A missing reference reads as VNEG at its trip on every tap, so the sequencer holds the pump until this is set.
+* 1 MOhm of poly draws 3.3 uA, only while EN.
+XRR1 VDDA R1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69
+XRR2 R1 R2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69
+XRR3 R2 R3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69
+XRR4 R3 RF VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69
+XRR5 RF RB VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69
+XNR RB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR VREF RF EN VDDA VSS REFOK comp_core
 
 * wire load, output to clkgen, discharge and level-down shifter, 100 um
 CWO OUT VSS 10f
+CWR REFOK VSS 5f
 .ends comp

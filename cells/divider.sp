@@ -1,10 +1,12 @@
 * Regulation dividers
 
-.subckt divider VREF TS TD TAPS TAPD VNEG VDDA VSS
+.subckt divider VREF TW TS TD TAPW TAPS TAPD VNEG VDDA VSS
 
-* string enable, either select
-XPN1 ONB1 TS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPN2 ONB TD ONB1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* string enable, any select
+XPN0 ONB0 TW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPN1 ONB1 TS ONB0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPN2 ONB TD ONB1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNN0 ONB TW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNN1 ONB TS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNN2 ONB TD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPI ON ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,6 +26,7 @@ XHD ND ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * (about 0.17 % at 1 sigma) against the poly's own capacitance to substrate, which delays the tap.
 
 * shallow string: 9.71 units over 20, TAPS at 0 V with VNEG at -2.47 V
+* TAPW, 4 units further down, is at 0 V with VNEG at -1.40 V: the wake trip, where sub-pump B joins
 XRS1 NS S1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS2 S1 S2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS3 S2 S3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
@@ -37,8 +40,8 @@ XRS10 S9 TAPS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=77.23
 XRM1 TAPS M1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM2 M1 M2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM3 M2 M3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
-XRM4 M3 M4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
-XRM5 M4 M5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
+XRM4 M3 TAPW VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
+XRM5 TAPW M5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM6 M5 M6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM7 M6 M7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM8 M7 M8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
@@ -94,6 +97,7 @@ XCL TAPD VNEG sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
 * taps to the comparators, 150 um of metal 2 each
 CWS TAPS VSS 15f
 CWD TAPD VSS 15f
+CWW TAPW VSS 15f
 * reference line, 200 um
 CWR VREF VSS 20f
 .ends divider

@@ -18,6 +18,10 @@ Xp2 x xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 Xn3 Y xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp3 Y xb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimate 2 fF
-C1 xb VSS 2f
+* 20 fF on each latch node
+* The input's edge couples through the pull-down's gate-drain overlap and pushed xb 0.33 V below VSS. The cap
+* on xb goes to VDDA, so that while the supplies ramp, before VCCD can drive the input, the latch settles with
+* its output low; with both caps to VSS the output followed VDDA to 1.4 V first.
+Xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcxb xb VDDA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends

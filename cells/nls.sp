@@ -22,7 +22,8 @@ Xp5 xy VSS wy VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 Xp6 xyb VSS wyb VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * nmos cascodes, gate at VSS
-* With the body at VNEG they lift a latch node only to about -0.9 V, so the latch needs VNEG below about -2 V to flip.
+* With the body at VNEG they lift a latch node only to about -0.9 V, so on their own they flip the latch only
+* with VNEG below about -2 V. They hold the state and flip it at the deep level.
 Xn3 xy VSS ly VNEG sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xn4 xyb VSS lyb VNEG sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -32,11 +33,22 @@ Xn6 lyb ly VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=
 Xp7 ly lyb VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xp8 lyb ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output inverters VSS to VNEG
-Xn7 Y lyb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp9 Y lyb VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xn8 YB ly VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp10 YB ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* latch set and reset through a cap from the full VDDA edge
+* Each edge of aa moves ly by about 1 V, which flips the latch from VNEG = -1.2 V on at every corner. The cap to
+* VNEG sets the ratio and lets ly follow VNEG down while it deepens, so the latch wakes in the off state.
+XCK aa ly sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCL ly VNEG sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* output buffers VSS to VNEG
+* A small first stage keeps the output's edge from coupling back into the latch through the Miller capacitance.
+Xn11 my ly VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xp11 my ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xn12 myb lyb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+Xp12 myb lyb VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xn7 Y my VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp9 Y my VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xn8 YB myb VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp10 YB myb VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * isolated p-well in deep n-well at VDDA
 * Perimeter only: the kit's well diodes divide their series resistance by the area, and at the drawn 200 um2 the
