@@ -12,9 +12,9 @@ CELLS := $(filter-out cells/negpump.sp,$(wildcard cells/*.sp))
 BENCH ?= sequence
 CORNER ?= tt
 
-.PHONY: all test sim clean
+.PHONY: all test sim layout clean
 
-all: build/seq.sp build/saves/negpump.save build/seq_cosim.vvp build/saves/negpump_cosim.save
+all: build/seq.sp build/saves/negpump.save build/seq_cosim.vvp build/saves/negpump_cosim.save layout
 
 build/lib/hd_tt.lib: $(HD_LIB)
 	mkdir -p build/lib
@@ -31,6 +31,16 @@ build/saves/negpump.save: cells/negpump.sp $(CELLS) build/seq.sp meas/soa.py
 	mkdir -p build/saves
 	$(PYTHON) meas/soa.py saves negpump xdut cells/negpump.sp $(CELLS) build/seq.sp $(HD_SPICE) > $@.tmp
 	mv $@.tmp $@
+
+# drawn pump core, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/subpump.gds build/layout/modesw.gds
+
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1
+	test -s $@
 
 # the sequencer in Icarus for the analog benches other than sequence and standby
 build/seq_cosim.vvp: benches/seq_cosim.sv rtl/seq.sv

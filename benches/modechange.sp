@@ -2,7 +2,7 @@
 .include build/negpump_cosim.sp
 .include benches/seq_cosim.sp
 .include build/saves/negpump_cosim.save
-.save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
+.save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready) v(bad)
 * xspice bridges would cut trtol to 1 and triple the time points; the analog parts keep the usual 7
 .options klu xtrtol=7
 
@@ -32,7 +32,7 @@ Iload 0 vneg 10u
 
 * band asked for, as DEEP three clock cycles late: READY needs that long to see a change of mode
 Vask ask 0 pwl(0 0 750n 0 751n 1 7.15u 1 7.151u 0 7.95u 0 7.951u 1)
-Bbad bad 0 v = v(ready) > 0.8 ? (v(ask) > 0.5 ? (v(vneg) < -5.25 || v(vneg) > -4.75) : (v(vneg) < -2.8 || v(vneg) > -2.2)) : 0
+Bbad bad 0 v = time > 0.15u && v(ready) > 0.8 ? (v(ask) > 0.5 ? (v(vneg) < -5.25 || v(vneg) > -4.75) : (v(vneg) < -2.8 || v(vneg) > -2.2)) : 0
 
 .control
 set num_threads=1

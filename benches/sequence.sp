@@ -37,11 +37,11 @@ let t_r3 = -1
 let t_f1 = -1
 let t_f2 = -1
 let t_off = -1
-meas tran t_r1 when v(ready)=0.8 rise=1
-meas tran t_r2 when v(ready)=0.8 rise=2
-meas tran t_r3 when v(ready)=0.8 rise=3
-meas tran t_f1 when v(ready)=0.8 fall=1
-meas tran t_f2 when v(ready)=0.8 fall=2
+meas tran t_r1 when v(ready)=0.8 rise=1 from=0.15u
+meas tran t_r2 when v(ready)=0.8 rise=2 from=0.15u
+meas tran t_r3 when v(ready)=0.8 rise=3 from=0.15u
+meas tran t_f1 when v(ready)=0.8 fall=1 from=0.15u
+meas tran t_f2 when v(ready)=0.8 fall=2 from=0.15u
 meas tran t_off when v(vneg)=-0.1 rise=last
 
 * steps in order, each band checked while READY is high

@@ -2,7 +2,7 @@
 .include build/negpump_cosim.sp
 .include benches/seq_cosim.sp
 .include build/saves/negpump_cosim.save
-.save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
+.save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready) v(cmpn)
 * xspice bridges would cut trtol to 1 and triple the time points; the analog parts keep the usual 7
 .options klu xtrtol=7
 
@@ -38,16 +38,16 @@ Bcmp cmpn 0 v = v(xdut.cmp_h) / max(v(vdda), 1)
 
 .control
 set num_threads=1
-tran 0.25n 5.6u 0 1n uic
+tran 0.25n 6.6u 0 1n uic
 
 * band from the first READY on, ripple included
-let t_ready = 5.5u
-meas tran t_ready when v(ready)=0.8 rise=1
-if t_ready >= 5.5u
+let t_ready = 6.5u
+meas tran t_ready when v(ready)=0.8 rise=1 from=0.15u
+if t_ready >= 6.5u
   echo "READY did not rise: the band is taken over the last 100 ns"
 end
-meas tran vout_min_v min v(vneg) from=$&t_ready to=5.6u
-meas tran vout_max_v max v(vneg) from=$&t_ready to=5.6u
+meas tran vout_min_v min v(vneg) from=$&t_ready to=6.6u
+meas tran vout_max_v max v(vneg) from=$&t_ready to=6.6u
 
 * comparator cycles in the window: rising edges of the trip output
 let cycles = 0
@@ -76,7 +76,7 @@ meas tran t_c when v(cmpn)=0.5 rise=5 from=$&t_ready
 if t_c > 0
   let cycles = 5
 end
-let window_us = (5.6u - t_ready) * 1e6
+let window_us = (6.6u - t_ready) * 1e6
 print t_ready window_us
 echo "window_cycles = $&cycles"
 set filetype=binary

@@ -1,11 +1,20 @@
 * negpump sub-pump, three stages
 .subckt subpump IN OUT P1 P2 B1 B2 VDDA VSS
 
-* flying caps
-* 38 x 38 um of MIM is about 3 pF, so one sub-pump is 50 kOhm at 20 MHz
-XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XC2 n2 P2 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XC3 n3 P1 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* flying caps, four 19 x 19 um units each
+* 1444 um2 of MIM is about 3 pF, so one sub-pump is 50 kOhm at 20 MHz
+XC1a n1 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC1b n1 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC1c n1 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC1d n1 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC2a n2 P2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC2b n2 P2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC2c n2 P2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC2d n2 P2 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC3a n3 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC3b n3 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC3c n3 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC3d n3 P1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * stage 1, IN to n1, phase 2
 * 10 um switch: about 0.5 kOhm at 3 V drive, RC 1.5 ns against a 14 ns boost
@@ -22,11 +31,6 @@ XH1 n1 n1 g1 w1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * IN moves slowly, so the well rests a threshold below it and n1 cannot fall past it faster than the tie
 * follows. A tie to IN would hold the well at IN, and every fall of n1 would then forward-bias n1 by a threshold.
 XWB1 n1 IN w1 w1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* p-well of 300 um2 in deep n-well: 0.11 pF at 0 V, about 60 fF at the 3 to 9 V it works at
-* The well diodes carry their perimeter only, since the kit's series resistance at the drawn area stalls the
-* solver, so the area's capacitance is carried by CW until the extraction supplies it.
-CW1 w1 VDDA 60f
-XDW1 w1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=46
 
 * stage 2, n1 to n2, phase 1
 XT2 n2 g2 n1 w2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -38,8 +42,6 @@ XWA2 n1 n2 w2 w2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XWB2 n2 n1 w2 w2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * third tie, to the input side while the boost is high
 XWC2 n1 g2 w2 w2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CW2 w2 VDDA 60f
-XDW2 w2 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=46
 
 * stage 3, n2 to n3, phase 2
 XT3 n3 g3 n2 w3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -51,8 +53,6 @@ XWA3 n2 n3 w3 w3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XWB3 n3 n2 w3 w3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * third tie, to the input side while the boost is high
 XWC3 n2 g3 w3 w3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CW3 w3 VDDA 60f
-XDW3 w3 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=46
 
 * output, n3 to OUT, phase 1
 XT4 OUT g4 n3 w4 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,21 +67,5 @@ XH4 OUT OUT g4 w4 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XWA4 n3 OUT w4 w4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XWC4 n3 g4 w4 w4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB4 w4 B1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-CW4 w4 VDDA 60f
-XDW4 w4 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=46
 
-* deep n-well to substrate
-XDNW VSS VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=440
-
-* wire loads
-* MIM bottom plates are not in the kit model: 5 % of the flying caps on each plate
-CP1 P1 VSS 300f
-CP2 P2 VSS 150f
-CN1 n1 VSS 20f
-CN2 n2 VSS 20f
-CN3 n3 VSS 20f
-CG1 g1 VSS 5f
-CG2 g2 VSS 5f
-CG3 g3 VSS 5f
-CG4 g4 VSS 5f
 .ends subpump
