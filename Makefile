@@ -12,7 +12,7 @@ CELLS := $(filter-out cells/negpump.sp,$(wildcard cells/*.sp))
 BENCH ?= sequence
 CORNER ?= tt
 
-.PHONY: all test sim layout clean
+.PHONY: all test sim layout crossings clean
 
 all: build/seq.sp build/saves/negpump.save build/seq_cosim.vvp build/saves/negpump_cosim.save layout
 
@@ -70,6 +70,29 @@ test: all
 
 sim: all
 	signoff sim signoff/negpump.toml $(BENCH) --corner $(CORNER)
+
+# block benches at the crossings of the specification's ranges, the whole circuit at the other corners of the box
+CROSS := crossings/negpump_crossings.toml
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_rc_high ss_rc_low ss_hot ff_cold
+BLOCKS := subpump modesw clkgen divcomp discharge lvl
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	# a run that misses or fails is recorded, not fatal: the table lists it
+	for corner in $(CROSS_CORNERS); do \
+	  signoff sim $(CROSS) $(BLOCKS) --corner $$corner --samples 0 -j 8 --out build/crossings/$$corner \
+	    > build/crossings/blocks.$$corner.log 2>&1 || true; \
+	  signoff sim $(CROSS) nls --corner $$corner --samples 0 --at vneg=-1.2,-1.5,-5.25 --out build/crossings/nls.$$corner \
+	    > build/crossings/nls.$$corner.log 2>&1 || true; \
+	done
+	for corner in ss_hot ff_cold; do \
+	  signoff sim $(CROSS) wake series --corner $$corner --samples 0 --at iload=10u -j 8 \
+	    --out build/crossings/circuit.$$corner > build/crossings/circuit.$$corner.log 2>&1 || true; \
+	  signoff sim $(CROSS) parallel --corner $$corner --samples 0 --at iload=10u,100u -j 8 \
+	    --out build/crossings/parallel.$$corner > build/crossings/parallel.$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/crossings > docs/crossings_runs.md
 
 clean:
 	rm -rf build

@@ -22,6 +22,9 @@ Xn3 m2 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={0.29*wn} as={0.29
 Xp1 Y A VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xp2 Y B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xp3 Y C VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* The stack nodes are kicked below VSS by the gates' edges without some capacitance of their own.
+Xc1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xc2 m2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends
 
 * nor2
@@ -63,8 +66,9 @@ Xc2 Y VSS sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 .ends
 
 * one gated phase: plate low pulse and nested boost high pulse
-* Plate window is (late, early) taps, boost window (latest, earliest) taps, both qualified by the flop.
-.subckt clkgen_phase TA TB TC TE EN P B VDDA VSS wf=16
+* The plate is low between the late and the early tap, and the boost is high from the plate's fall to the end of
+* the half-cycle (TE). Both are qualified by the flop.
+.subckt clkgen_phase TA TB TE EN P B VDDA VSS wf=16
 Xg1 TA TB EN pn VDDA VSS clkgen_nand3 wn=2 wp=2
 * plate fall slowed to about 3 ns by a weak pull-up on the driver's gate
 * The p-well ties follow a falling stage node only once it is a threshold past the other terminal, so a 1 ns
@@ -72,7 +76,14 @@ Xg1 TA TB EN pn VDDA VSS clkgen_nand3 wn=2 wp=2
 Xn1 pd pn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wf/3} l=0.5 ad={0.29*wf/3} as={0.29*wf/3} pd={2*(wf/3+0.29)} ps={2*(wf/3+0.29)}
 Xp1 pd pn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xi2 pd P VDDA VSS clkgen_inv wn={wf*0.6} wp={wf*3.6}
-Xg2 TC TE EN bn VDDA VSS clkgen_nand3 wn=2 wp=2
+* boost from the plate's own fall
+* A skewed inverter reads the plate as falling once it is about a threshold below VDDA. A boost window that
+* opened on a third delay tap closed entirely at ss, 85 C and 3.0 V, where the taps are three times slower than
+* at ff, and the sub-pump gave 37 uA into -2.6 V.
+Xdn pl P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdp pl P VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcp pl VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xg2 pl TE EN bn VDDA VSS clkgen_nand3 wn=2 wp=2
 * boost driver, 8 um pull-down
 * A stage node falling by a plate swing pulls its switch gate down with it, and the gate returns up to 1.7 mA
 * through its boost cap; the line must stay within 0.3 V of VSS (0.23 V at ss_cold in the sub-pump bench).
@@ -104,12 +115,11 @@ Xi5 cgn ce VDDA VSS clkgen_inv wn=2 wp=5
 Xi6 ce ceb VDDA VSS clkgen_inv wn=2 wp=5
 
 * delay taps after the gated clock
-Xd1 ce cb VDDA VSS clkgen_dly cw=5
-Xd2 cb ca VDDA VSS clkgen_dly cw=8
-Xd3 ca cc VDDA VSS clkgen_dly cw=7
+* Each tap sets the gap between the phases, 2.9 ns at ff, -40 C and 3.6 V, 6.6 ns at ss, 85 C and 3.0 V.
+Xd1 ce cb VDDA VSS clkgen_dly cw=3
+Xd2 cb ca VDDA VSS clkgen_dly cw=5
 Xi7 cb cbb VDDA VSS clkgen_inv wn=1 wp=2.5
 Xi8 ca cab VDDA VSS clkgen_inv wn=1 wp=2.5
-Xi9 cc ccb VDDA VSS clkgen_inv wn=1 wp=2.5
 
 * enables, sampled at both clock edges
 Xg2 RUN PEN dan VDDA VSS clkgen_nand2 wn=0.6 wp=1.2
@@ -122,12 +132,12 @@ Xf3 da ceb ce pd pdb2 ea2 VDDA VSS clkgen_dff
 Xf4 db ceb ce pd pdb2 eb2 VDDA VSS clkgen_dff
 
 * sub-pump A: stage 1 in phase 1, stage 2 in phase 2
-Xpa1 ca cb cc ce ea1 PA1 BA1 VDDA VSS clkgen_phase wf=16
-Xpa2 cab cbb ccb ceb ea2 PA2 BA2 VDDA VSS clkgen_phase wf=8
+Xpa1 ca cb ce ea1 PA1 BA1 VDDA VSS clkgen_phase wf=16
+Xpa2 cab cbb ceb ea2 PA2 BA2 VDDA VSS clkgen_phase wf=8
 
 * sub-pump B: the opposite phases
-Xpb1 cab cbb ccb ceb eb2 PB1 BB1 VDDA VSS clkgen_phase wf=16
-Xpb2 ca cb cc ce eb1 PB2 BB2 VDDA VSS clkgen_phase wf=8
+Xpb1 cab cbb ceb eb2 PB1 BB1 VDDA VSS clkgen_phase wf=16
+Xpb2 ca cb ce eb1 PB2 BB2 VDDA VSS clkgen_phase wf=8
 
 * wire load estimates 50 fF on each output
 C1 PA1 VSS 50f

@@ -1,6 +1,6 @@
 * nls block bench: both level shifters driving the mode switches at a fixed VNEG
 .options klu
-.param vneg=-1.2
+
 
 Xup_ser ser vccd vdda 0 ser_h lvlup
 Xup_par par vccd vdda 0 par_h lvlup
