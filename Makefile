@@ -12,7 +12,7 @@ CELLS := $(filter-out cells/negpump.sp,$(wildcard cells/*.sp))
 BENCH ?= sequence
 CORNER ?= tt
 
-.PHONY: all test sim layout crossings clean
+.PHONY: all test sim layout layout-png crossings seq-extracted clean
 
 all: build/seq.sp build/saves/negpump.save build/seq_cosim.vvp build/saves/negpump_cosim.save layout
 
@@ -41,6 +41,12 @@ build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1
 	test -s $@
+
+# pictures of the drawn cells for the README, with KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/subpump.gds docs/img/subpump.png 900
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/modesw.gds docs/img/modesw.png 700
 
 # the sequencer in Icarus for the analog benches other than sequence and standby
 build/seq_cosim.vvp: benches/seq_cosim.sv rtl/seq.sv
@@ -74,7 +80,7 @@ sim: all
 # block benches at the crossings of the specification's ranges, the whole circuit at the other corners of the box
 CROSS := crossings/negpump_crossings.toml
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_rc_high ss_rc_low ss_hot ff_cold
-BLOCKS := subpump modesw clkgen divcomp discharge lvl
+BLOCKS := subpump modesw clkgen divcomp discharge lvl seq
 
 crossings: all
 	rm -rf build/crossings
@@ -93,6 +99,20 @@ crossings: all
 	    --out build/crossings/parallel.$$corner > build/crossings/parallel.$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) scripts/crossings_table.py build/crossings > docs/crossings_runs.md
+
+# the sequencer alone with its kit cells from their extracted layout, which signoff's runs do not use
+seq-extracted: all
+	mkdir -p build/seqx
+	{ echo 'include = "signoff/negpump.toml"'; \
+	  for cell in $$(awk '/^X/ {print $$NF}' build/seq.sp | sort -u); do \
+	    printf '[[cell]]\nname = "%s"\nschematic = "%s"\nparasitics = "c"\n' $$cell '$$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
+	  done; } > build/seqx/kitcells.toml
+	signoff extract build/seqx/kitcells.toml $$(awk '/^X/ {print $$NF}' build/seq.sp | sort -u)
+	for corner in tt ff_cold; do \
+	  signoff sim $(CROSS) seq --corner $$corner --samples 0 --out build/seqx/$$corner > build/seqx/kit.$$corner.log 2>&1; \
+	  $(PYTHON) scripts/seq_extracted.py build/seqx/$$corner/spec/seq/$$corner build/seqx/extracted.$$corner \
+	    | tee build/seqx/extracted.$$corner.log; \
+	done
 
 clean:
 	rm -rf build

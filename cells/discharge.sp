@@ -42,7 +42,7 @@ XMK K G VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.
 CWK K VSS 1f
 .ends discharge_gate
 
-.subckt discharge VNEG NB GPAR DIS PAR LIFT CMP VDDA VSS
+.subckt discharge VNEG NB GPAR GGND DIS PAR LIFT CMP VDDA VSS
 
 * control logic, VDDA
 XPI2 LIFTB LIFT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,6 +75,11 @@ XMB VSS G NB VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * At a join near -1.5 V the PMOS has only abs(VNEG) of drive, and sub-pump B's first packet lifted NB 0.55 V
 * above VSS. This gate is driven from VDDA, so its drive does not depend on VNEG.
 XMP VSS GP NB VNEG sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* the parallel drive pulled to VNEG by the ground switch's gate, which sits at VSS while the parallel mode is off
+* Its own pull-down, kicked from VDDA, left it at 0 V after a join at ss_cold, which held NB to VSS and the
+* parallel switch half on, and the series wake stalled at -1.3 V.
+XPG GP GGND VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * parallel switch's gate to VSS on the same drive
 * Through the wake, with VNEG above -1 V, the level shifter has no swing and its output follows VNEG; this

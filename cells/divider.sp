@@ -26,7 +26,9 @@ XHD ND ONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * (about 0.17 % at 1 sigma) against the poly's own capacitance to substrate, which delays the tap.
 
 * shallow string: 9.71 units over 20, TAPS at 0 V with VNEG at -2.47 V
-* TAPW, 4 units further down, is at 0 V with VNEG at -1.40 V: the wake trip, where sub-pump B joins
+* TAPW, one unit further down, is at 0 V with VNEG at -2.13 V: the wake trip, where sub-pump B joins
+* The level shifters flip on their latch's kick down to -1.5 V and on their cascodes from -2.1 V at every corner,
+* but at ss_cold neither flips them between -1.6 and -2.0 V, where a trip at -1.40 V landed after the tap's lag.
 XRS1 NS S1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS2 S1 S2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS3 S2 S3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
@@ -37,11 +39,11 @@ XRS7 S6 S7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS8 S7 S8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS9 S8 S9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRS10 S9 TAPS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=77.23
-XRM1 TAPS M1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
-XRM2 M1 M2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
+XRM1 TAPS TAPW VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
+XRM2 TAPW M2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM3 M2 M3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
-XRM4 M3 TAPW VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
-XRM5 TAPW M5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
+XRM4 M3 M4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
+XRM5 M4 M5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM6 M5 M6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM7 M6 M7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 XRM8 M7 M8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4

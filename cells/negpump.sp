@@ -39,6 +39,6 @@ Xnls_ser ser_on_h VDDA VSS VNEG g_ser g_ser_b nls
 Xnls_par par_off_h VDDA VSS VNEG g_gnd g_par nls
 
 * power-down and lift
-Xdis VNEG nb g_par dis_en_h par_on_h lift_en_h cmp_h VDDA VSS discharge
+Xdis VNEG nb g_par g_gnd dis_en_h par_on_h lift_en_h cmp_h VDDA VSS discharge
 
 .ends negpump

@@ -136,3 +136,139 @@ Two changes to the plan came out of block and whole-circuit runs. They carry the
      - high
      - Two strings, both on while the sensing runs, one comparator on each, the mode picks the output.
      - ``sequence`` steps 3 and 4; ``parallel_*`` rows
+
+Review of the first landing (D1 to D8)
+--------------------------------------
+
+The landed circuit was read netlist by netlist and its series bench rerun at tt with every device terminal
+ranked. Each case below has a block bench that shows the cause, a fix in the circuit, and the run or row that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - D1
+     - Boost lines fall 0.55 to 0.95 V below VSS as a stage node falls and its switch gate returns its charge
+       through the boost cap into a 2.6 um pull-down.
+     - high
+     - Boost caps 0.1 pF, boost pull-down 8 um, plate fall slowed to about 3 ns by a weak pull-up on the final
+       driver's gate.
+     - ``benches/blocks/subpump.sp`` (``ba1_min_v``, ``ba2_min_v``); row ``subpump_iout``
+   * - D2
+     - Gate reset devices and well ties forward-bias 0.68 V: a p-well lags a falling stage node by a MOS
+       threshold, and the well capacitance was missing from every run.
+     - high
+     - The well capacitance comes from the extracted layout (53 to 55 fF a well); a third tie to the input side
+       gated by the boosted gate; no tie to a stiff terminal; a cap from the output stage's well to its boost
+       line; plate falls of about 3 ns. Forward bias not closed to 0.3 V in every run.
+     - ``benches/blocks/subpump.sp``; ``soa_fwd_*`` rows (pending with their best figures)
+   * - D3
+     - Regulation and power-down benches forced VNEG through 10 Ohm with the macro in reset, 6.3 to 7.6 V across
+       sub-pump B's output devices.
+     - medium
+     - An 80 uA precharge current engaged when sub-pump B joins; a ``modechange`` bench for EN and DEEP during
+       transitions.
+     - ``soa_gox_series``, ``soa_gox_pdown``; rows ``modechange_*``, ``soa_*_modechange``
+   * - D4
+     - A boosted gate reaches 5.59 V of oxide at ff_hot.
+     - high
+     - Boost caps halved, so the boost is about 0.8 VDDA.
+     - ``soa_gox_wake``, ``soa_gox_wake_shallow``, ``soa_gox_sequence`` at ff_hot
+   * - D5
+     - The standby bench read the decay of the power-up charge, and power-up forward-biases the wells.
+     - medium
+     - The standby bench runs 40 us and takes the idle current over its last 5 us with the clock low.
+       The power-up forward bias is not mended.
+     - ``standby``, ``soa_fwd_standby`` (pending)
+   * - D6
+     - The negative level shifter flips only below about -2 V, so the wake trip sat at the shallow trip and a
+       100 uA shallow wake stalled.
+     - high
+     - The latch is set through a MIM from the full VDDA edge and rests on a cap to VNEG; a wake trip at -1.40 V
+       on the shallow string with its own comparator; an NMOS from NB to VSS on a drive from VDDA; the parallel
+       switch rests closed through the wake.
+     - ``benches/blocks/nls.sp`` at -1.2 V and ss_cold; ``wake_shallow`` at 100 uA
+   * - D7
+     - With VREF missing, every tap reads the trip, the wake ends on one packet, and READY rises on the
+       comparator's offset.
+     - high
+     - A reference-present comparator (VREF against a fifth of VDDA); the sequencer waits in the wake with the
+       pump stopped until it is set and drops READY when it falls.
+     - ``misuse`` bench: ``misuse_vneg``, ``misuse_ready``, ``misuse_recovers``, ``misuse_ready_drop``
+   * - D8
+     - CI took 33 min; ``.options interp`` corrupted runs at larger steps.
+     - medium
+     - No ``interp``, a 1 ns maximum step; the sequencer through d_cosim in Icarus in every whole-circuit bench
+       but sequence and standby, with ``xtrtol=7``.
+     - bench run times printed by ``.ci/run``; side-by-side wake at tt in ``docs/failures.md``
+
+Review of the repairs (V1 to V5)
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - V1
+     - Plates held low in standby and raised at wake lift B's nodes 3.5 V in 3 ns; a VSS path on every stage
+       node conducts into B's last stage.
+     - high
+     - Neither was built: the plates stay high from power-up, no stage node has a path to VSS.
+     - ``standby``, ``soa_fwd_standby``, ``soa_fwd_wake``
+   * - V2
+     - Cascodes with their body at the source still need abs(VNEG) above two thresholds.
+     - high
+     - Latch set through a MIM from a VDDA edge, held by the cross-coupled pair.
+     - ``benches/blocks/nls.sp`` at -1.2 V and ss_cold
+   * - V3
+     - A join at -1.5 V lifts NB about 0.5 V above VSS through S_gnd's weak drive.
+     - high
+     - A 40 um NMOS from NB to VSS, gated from VDDA clamped to VNEG + 4.5 V, in the discharge block.
+     - ``soa_fwd_wake_shallow``, ``soa_fwd_wake``
+   * - V4
+     - A precharge applied before B joins puts 7.6 V across B's last devices.
+     - high
+     - The precharge waits for b_en_h.
+     - ``soa_gox_series``, ``soa_gox_parallel``, ``soa_gox_pdown``
+   * - V5
+     - With VREF at 0 V the sequencer ends the wake at once and READY can rise on offset.
+     - high
+     - Reference-present comparator; the wake waits with the pump stopped.
+     - ``misuse`` rows
+
+Two more findings
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - F1
+     - The kit's cell netlists carry no junction areas; at ff, -40 C and 3.6 V the sequencer's flops fell to an
+       all-zero state and the pump stopped.
+     - high
+     - Every kit cell of the sequencer is simulated from its extracted layout (``parasitics = "c"``); an illegal
+       state sends the sequencer to the off state on the next edge, which wakes again.
+     - ``tests/test_seq.py`` (four forced states, each left within one edge); parallel at 100 uA at ff_cold in
+       ``docs/crossings.md``
+   * - F2
+     - The regulation bands were judged over about two comparator cycles at 10 uA.
+     - medium
+     - Windows of at least four cycles, printed by the benches.
+     - rows ``series_window``, ``parallel_window``

@@ -114,7 +114,8 @@ def parse(lines):
         if head == ".ends":
             if current is None:
                 raise SoaError(".ends without .subckt")
-            subcircuits[current[0]] = (current[1], current[2])
+            # ngspice keeps the first definition of a name and ignores the later ones
+            subcircuits.setdefault(current[0], (current[1], current[2]))
             current = None
             continue
         if head.startswith(".") or head in (".end",):

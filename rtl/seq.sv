@@ -154,8 +154,9 @@ module seq (
     assign pump_en  = (s_wake && ref_sync) || s_run;
     assign b_en     = s_run;
     assign ser_on   = s_run && mode_deep;
-    // the parallel switch rests closed: in standby and through the wake it joins sub-pump A to VNEG
-    assign par_on   = s_off || s_wake || (s_run && !mode_deep);
+    // the parallel switch rests closed: in standby and through the wake it joins sub-pump A to VNEG, and it
+    // stays closed through the settling into shallow mode, so that its level shifter flips only for deep mode
+    assign par_on   = s_off || s_wake || (!mode_deep && (s_settle || s_run));
     assign par_off  = !par_on;
     assign lift_en  = s_lift;
     assign tap_w    = s_wake;

@@ -212,3 +212,23 @@ write soa.raw
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(values["fwd_max_v"]) == pytest.approx(0.2, abs=2e-3)
     assert float(values["gox_max_v"]) == pytest.approx(3.0, abs=2e-3)
+
+
+def test_first_definition_of_a_subcircuit_is_the_one_measured(tmp_path, capsys):
+    print("soa test: a cell defined twice, as ngspice does the first definition is measured")
+    netlist = tmp_path / "run.sp"
+    netlist.write_text("* twice\n"
+                       ".subckt cell d g s w\n"
+                       "XMN d g s w sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5\n"
+                       ".ends cell\n"
+                       ".subckt cell d g s w\n"
+                       "XMN d g s inner sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5\n"
+                       ".ends cell\n"
+                       "Xa da ga sa wa cell\n"
+                       ".end\n")
+    time = np.linspace(0, 1e-6, 101)
+    vectors = {"da": np.zeros_like(time), "ga": np.zeros_like(time), "sa": np.zeros_like(time),
+               "wa": np.full_like(time, 0.2)}
+    write_raw(tmp_path / "soa.raw", time, vectors)
+    fwd, gox, out = figures(tmp_path, capsys)
+    assert fwd == pytest.approx(0.2, abs=1e-3)

@@ -1,7 +1,7 @@
 * discharge block bench: 100 pF from -5.25 V to ground, with sub-pump B's input node, EN low at 1 us
 .options klu
 
-Xdis vneg nb gpar dis par lift cmp vdda 0 discharge
+Xdis vneg nb gpar ggnd dis par lift cmp vdda 0 discharge
 
 Vdda vdda_s 0 pwl(0 0 100n {vdd})
 Rdda vdda_s vdda 1
@@ -10,6 +10,8 @@ Vdis dis 0 pwl(0 {vdd} 300n {vdd} 301n 0 1u 0 1.001u {vdd})
 Vpar par 0 pwl(0 {vdd} 300n {vdd} 301n 0 1u 0 1.001u {vdd})
 Vlift lift 0 0
 Vcmp cmp 0 0
+* the ground switch's gate at VNEG, as with the parallel mode on
+Vggnd ggnd vneg 0
 
 * output precharged to -5.25 V through 1 kOhm from 0.35 us, once the discharge is off, to 0.9 us; NB and the
 * parallel gate as loads

@@ -7,8 +7,107 @@ Each entry names what failed, its cause and the fix. Figures come from the run n
 A 3 us run of the synthesised sequencer alone (`tran 0.25n 3u 0 1n`, and `0 2n`, with trapezoidal and with Gear
 integration) showed EN at 1.9 V while its source was at 0 V, and a flop output at -848 V, so the flops left
 reset before EN rose. The same deck with the maximum step left at the output step (0.25 ns) behaved, with EN_sync
-rising on the second clock edge after EN. The cause was not found; the cells' large internal steps went unchecked.
-Every bench keeps its maximum step at 0.25 ns, which sets most of the run time.
+rising on the second clock edge after EN. The cause was `.options interp`, which corrupts what is saved when the
+maximum step exceeds the print step (see the next entry).
+
+## Simulation time: interpolation, step and the sequencer
+
+The series bench at tt was rerun by hand from its signoff run folder, with signoff's start-up file, three runs at
+a time: with `.options interp` and a 0.25 ns step it took 187 s (band -4.9846 to -4.9193 V, fwd_max_v 0.845,
+gox_max_v 6.343); without `interp` and a maximum step of 0.5, 1 and 2 ns it took 140, 128 and 124 s with the band
+edges within 4 mV and the safe-operating-area figures within 0.05 V. Every bench now runs without `interp` at a
+1 ns maximum step (block benches at 1 to 2 ns).
+
+The second lever is the sequencer, which runs as `rtl/seq.sv` in Icarus through d_cosim in every whole-circuit
+bench but sequence and standby (`benches/seq_cosim.sp`, each output driving a kit inverter). A first wake run at
+tt with it took 7.7 min against 11 min with the transistor sequencer, because ngspice cuts trtol to 1 when XSPICE
+devices are present and the run took 46237 points. With `xtrtol=7` a 1.5 us run took 43 s against 104 s. Side by
+side at tt (`signoff sim ... wake --corner tt`, the circuit of that day) the wake read 6.2077 us with the
+transistor sequencer and 6.2070 us through d_cosim with `xtrtol=7` (6.4042 us with trtol cut to 1), and gox_max_v
+4.853 against 4.852 V. fwd_max_v read 0.709 against 0.918 V: the cosim sequencer's outputs started at 0 before
+Icarus had seen EN, which the inverters turned into a READY of 1.4 V at 44 ns and an edge into the level
+shifters. Its wrapper now states the reset values while EN is low.
+
+## Boost lines below VSS
+
+In a bench of one sub-pump with its clock generator (`benches/blocks/subpump.sp`, OUT held at -2.6 V) the boost
+line BA2 fell to -0.83 V at tt, -0.72 V at ff_hot and -0.91 V at ss_cold. The plates fell in under 1 ns, and the two
+switch gates on BA2 followed their stage nodes down and returned up to 1.7 mA through their 0.2 pF boost caps into
+a 2.6 um pull-down. A 12 um pull-down held the line to -0.23 V, and the block run took 9 s as before, so the
+slower series bench of the first attempt was not the driver's doing. The boost caps went from 0.2 to 0.1 pF, which
+took the start-up oxide from 6.18 to 5.34 V at ff_hot with the output current up from 131 to 136 uA, and an 8 um
+pull-down holds the line within 0.23 V.
+
+## Forward bias at the pump switches (three attempts and more, block bench)
+
+Worst forward bias after the first 0.45 us of the sub-pump bench, tt / ff_hot / ss_cold:
+
+1. p-well capacitance (60 fF, then the extraction's 53 fF), a third well tie gated by the boosted gate, an 8 um
+   boost pull-down and 0.1 pF boost caps: 0.694 / 0.626 / 0.770 V. A stage node that falls past the other terminal
+   leaves its well a threshold above it, because the MOS tie gated by that terminal conducts only beyond a
+   threshold.
+2. Plate fall slowed (final NMOS at half width): 0.672 / 0.578 / 0.761 V.
+3. The ties to the stiff terminal (IN of stage 1, OUT of stage 4) removed, so the well rests at the moving node's
+   low: 0.614 / 0.560 / 0.674 V; the ties conduct both ways and still hold the well near the stiff terminal.
+4. A MIM between well and moving node (4 x 4 and 5.5 x 5.5 um): 0.585 to 0.623 V, the well then rose above OUT.
+5. A 3 x 3 um cap from the well to its boost line, which pushes it down as the boost ends: stage 4 came to 0.37 V,
+   stage 1 stayed at 0.50 to 0.66 V because its third tie kept pulling its well back to IN; without that tie,
+   0.391 / 0.412 / 0.363 V.
+6. The plate driver's gate pulled up through a 1 x 1 um PMOS, so the plate falls in about 3 ns while the final NMOS
+   stays wide for the transfer current, and the stage-4 cap at 4 x 4 um: 0.292 / 0.326 / 0.313 V with the
+   schematic; with the extracted layout 0.303 / 0.295 / 0.313 V. This is the circuit kept. In whole-circuit runs
+   the worst junction is elsewhere (see the review evidence).
+
+## Negative level shifter at -1.2 V (three attempts and more)
+
+The nls block bench (`benches/blocks/nls.sp`, both shifters driving the drawn mode switches) at VNEG = -1.2 V:
+
+1. A 4 x 4 um MIM from the buffered input to one latch node: the latch flipped at every corner, but the kick took
+   the node 1.1 to 1.2 V above VSS.
+2. A load cap from that node to VSS to set the ratio: the latch woke in the on state as VNEG deepened.
+3. A weak NMOS biasing the node off: no flip at -1.2 V at any corner.
+4. The load cap to VNEG instead (the latch follows VNEG down and wakes off), the kick cap 4 x 4 um and a small
+   first stage in each output buffer: every flip at -1.2, -1.5 and -5.25 V at tt, ss_cold and ff_hot in 3 to
+   25 ns. At exactly -1.2 V the kick still lifts the node 0.67 to 0.71 V above VSS; smaller kicks (3 and 3.5 um)
+   missed flips at -1.5 V. This is the circuit kept.
+
+The lvlup outputs followed VDDA to 1.4 V while the supplies ramped, before VCCD could drive their inputs, and
+that edge kicked the shifter's latch with VNEG at 0 V (0.92 V forward bias in every whole-circuit run at 0.09 us).
+The cap on lvlup's xb now goes to VDDA, so the latch settles with its output low.
+
+## Wake slowed by a shifter that wakes off
+
+With the shifter's latch waking in its off state, the parallel switch conducted during the wake only as a diode,
+and sub-pump A took 3.3 us to bring VNEG to -1.4 V (wake 6.2 us at tt). The parallel switch now rests closed in
+standby and through the wake (the sequencer's par_on), its shifter takes the complement so that no edge reaches
+it while VNEG is near ground, and an NMOS on the new parallel drive holds its gate at VSS while the shifter has no
+swing. Wake 4.50 us at tt.
+
+## Parallel drive of sub-pump B's input floating at power-up
+
+The first NMOS pull-down of NB (in modesw) had a PMOS pull-up and a pull-down that needs VNEG below a threshold;
+its gate sat at 3.3 V from power-up through the wake, held NB at VSS while the series switch fed it, and the
+series wake stalled near -2.2 V. The drive is now a second copy of the discharge gate driver, which pulls down
+from VNEG = 0 V; with 45 um of gate on it, its kick cap and pull-down had to be larger (8 x 8 um, 4 um) or its
+gate stayed at 0 V.
+
+## Boost window closed at ss, 85 C and 3.0 V
+
+In the crossing runs the sub-pump gave 37 uA into -2.6 V at ss, 85 C, 3.0 V (125 uA at ss_cold): the third delay
+tap, which opened the boost window, came more than half a period after the clock edge, and phase 2's boost never
+rose. Shorter taps (3, 5, 4 um caps) restored 125 uA there but put the pump switches' forward bias at 0.42 to
+0.59 V (extracted core); a boost that opens on the plate's own fall, read by a skewed inverter, gives 132 uA at
+ss, 85 C and 140 uA at tt with 0.31 to 0.36 V. A correctly skewed detector (reading the plate near VSS) gave only
+45 uA at ss, 85 C, since the plate's slow fall then left too little of the half-cycle.
+
+## Regulation benches
+
+The precharge through a 10 Ohm switch while the macro was held in reset put 6.3 to 7.6 V across sub-pump B's output
+devices. It is now a current source of 80 uA, no faster than the pump's own slope, engaged when sub-pump B joins
+(b_en_h) and fading out 0.1 V before its level. With the 100 and 150 uA loads applied from the start, sub-pump A
+alone held VNEG near -1.3 V (100 uA) and the load pulled it to +0.6 V (150 uA), so the parallel bench applies its
+load with the precharge. The comparator count over the band window was 3 in series at first (window 1.3 us); the
+series run is now 6.6 us long.
 
 ## Kit well diodes at their drawn area stall the solver
 
