@@ -78,6 +78,15 @@ XNO1 OUT NW MO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 XNO2 MO1 NS MO2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNO3 MO2 ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* stack nodes of the select gates, 20 fF each
+* They float while their lower device is off. A select device's gate-drain oxide read 5.97 V in a parallel run at
+* ff_hot, so a node of its stack was 2.4 V beyond a rail.
+XCM1 MO1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCM2 MO2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCMW MW VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCMS MS VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCMD MD VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * reference present: VREF against a fifth of VDDA (0.60 to 0.72 V)
 * A missing reference reads as VNEG at its trip on every tap, so the sequencer holds the pump until this is set.
 * 1 MOhm of poly draws 3.3 uA, only while EN.
