@@ -40,16 +40,16 @@ Bcmp cmpn 0 v = v(xdut.cmp_h) / max(v(vdda), 1)
 
 .control
 set num_threads=1
-tran 0.25n 4.8u 0 1n uic
+tran 0.25n 5.4u 0 1n uic
 
 * band from the first READY on, ripple included
-let t_ready = 4.7u
+let t_ready = 5.3u
 meas tran t_ready when v(ready)=0.8 rise=1 from=0.15u
-if t_ready >= 4.7u
+if t_ready >= 5.3u
   echo "READY did not rise: the band is taken over the last 100 ns"
 end
-meas tran vout_min_v min v(vneg) from=$&t_ready to=4.8u
-meas tran vout_max_v max v(vneg) from=$&t_ready to=4.8u
+meas tran vout_min_v min v(vneg) from=$&t_ready to=5.4u
+meas tran vout_max_v max v(vneg) from=$&t_ready to=5.4u
 
 * comparator cycles in the window: rising edges of the trip output
 let cycles = 0
@@ -79,12 +79,12 @@ if t_c > 0
   let cycles = 5
 end
 * supply current drawn from VDDA, VCCD and VREF over the same window
-meas tran i_dda avg i(vdda) from=$&t_ready to=4.8u
-meas tran i_ccd avg i(vccd) from=$&t_ready to=4.8u
-meas tran i_ref avg i(vref) from=$&t_ready to=4.8u
+meas tran i_dda avg i(vdda) from=$&t_ready to=5.4u
+meas tran i_ccd avg i(vccd) from=$&t_ready to=5.4u
+meas tran i_ref avg i(vref) from=$&t_ready to=5.4u
 let idd_ma = -(i_dda + i_ccd + i_ref) * 1e3
 print idd_ma
-let window_us = (4.8u - t_ready) * 1e6
+let window_us = (5.4u - t_ready) * 1e6
 print t_ready window_us
 echo "window_cycles = $&cycles"
 set filetype=binary

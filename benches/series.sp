@@ -38,16 +38,16 @@ Bcmp cmpn 0 v = v(xdut.cmp_h) / max(v(vdda), 1)
 
 .control
 set num_threads=1
-tran 0.25n 6.6u 0 1n uic
+tran 0.25n 7.2u 0 1n uic
 
 * band from the first READY on, ripple included
-let t_ready = 6.5u
+let t_ready = 7.1u
 meas tran t_ready when v(ready)=0.8 rise=1 from=0.15u
-if t_ready >= 6.5u
+if t_ready >= 7.1u
   echo "READY did not rise: the band is taken over the last 100 ns"
 end
-meas tran vout_min_v min v(vneg) from=$&t_ready to=6.6u
-meas tran vout_max_v max v(vneg) from=$&t_ready to=6.6u
+meas tran vout_min_v min v(vneg) from=$&t_ready to=7.2u
+meas tran vout_max_v max v(vneg) from=$&t_ready to=7.2u
 
 * comparator cycles in the window: rising edges of the trip output
 let cycles = 0
@@ -76,7 +76,7 @@ meas tran t_c when v(cmpn)=0.5 rise=5 from=$&t_ready
 if t_c > 0
   let cycles = 5
 end
-let window_us = (6.6u - t_ready) * 1e6
+let window_us = (7.2u - t_ready) * 1e6
 print t_ready window_us
 echo "window_cycles = $&cycles"
 set filetype=binary
