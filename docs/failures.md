@@ -205,3 +205,38 @@ an island that could only leave through S_gnd's drain junction (0.74 V forward a
 discharge block now pulls NB to VSS on its own gate, in its own p-well at VNEG; the standby bench at tt then showed
 0.51 V (at T1 of sub-pump B). The power-up charge still decays through junctions for microseconds, so the
 standby bench reads 4 to 10 uA at 2.5 to 3.5 us; that row is open.
+
+## Level shifter between -1.6 and -2.0 V at ss_cold
+
+A wake trip at -1.40 V landed at about -1.7 V at ss_cold after the tap's lag, and the series wake stalled there
+(wake not reached in 10.3 us, series at -1.28 to -1.22 V, in the first whole `signoff run` of the new circuit):
+the parallel level shifter did not turn its switch off, so S_par, S_gnd and S_ser were all on. In the nls block
+bench at ss_cold the shifter flips from -1.1 to -1.5 V on its latch's kick and from -2.1 V on its cascodes, but
+not between -1.6 and -2.0 V, where the kick is pulled back by the latch's NMOS before the other side has fallen;
+kick caps of 6 and 8 um did not close that band. The wake trip moved to -2.13 V (one unit below the shallow tap),
+and the parallel switch stays closed through the settling into shallow mode, so that no shifter flips inside the
+band. Rerun at ss_cold: wake 4.60 us, series -5.039 to -4.968 V, shallow wake at 100 uA 6.65 us.
+
+## Sequencer flops at ff_hot in the sequence bench
+
+In a sequence run at ff_hot (`signoff sim ... sequence --corner ff_hot`, commit 79d7dd6) READY rose for 25 ns at
+4.686 us, on a falling clock edge, which no flop of `rtl/seq.sv` can do, and the discharge switched on at the next
+rising edge: the sequencer had left a legal one-hot state and its recovery sent it to the off state, after which
+it woke again (steps_ok 1 of 5). The same deck at tt and ss_cold made 5 of 5. The sequence bench runs the kit's
+cells from the kit's SPICE, whose nodes have no junction areas; signoff's runs do not take the cells' extracted
+layout (see the pending list), so `scripts/seq_extracted.py` reruns a run folder by hand with every kit cell from
+`signoff extract`.
+
+## Comparator select gates
+
+The whole `signoff run` of commit a5402ba put 5.97 V across a select device's gate and drain in the comparator
+block (parallel at ff_hot, 100 uA) and 5.60 to 5.84 V in other runs, and 5.67 V across the wake comparator's input
+pair, whose tap then fell to -1.66 V. Each stack node of the select gates now carries 20 fF, and the wake tap moved
+up the string (-1.13 V at VNEG = -5.25 V).
+
+## Standby
+
+The standby bench now runs 40 us with the clock low and takes the idle current over its last 5 us: 0.005 uA at
+tt against 8.2 uA over 2.5 to 3.5 us, which was the decay of the power-up charge. The power-up forward bias
+(0.45 to 0.73 V) is not mended: the p-wells rise with the deep n-well as VDDA ramps, and the sequencer's cells
+forward-bias their own inner nodes by 0.49 to 0.61 V at clock edges (`make seq-extracted`, ff_cold).
