@@ -80,7 +80,7 @@ sim: all
 # block benches at the crossings of the specification's ranges, the whole circuit at the other corners of the box
 CROSS := crossings/negpump_crossings.toml
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_rc_high ss_rc_low ss_hot ff_cold
-BLOCKS := subpump modesw clkgen divcomp discharge lvl seq
+BLOCKS := subpump modesw clkgen nls_rest divcomp discharge lvl seq
 
 crossings: all
 	rm -rf build/crossings

@@ -33,6 +33,9 @@ Xn1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78
 Xn2 Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 Xp1 Y A m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 Xp2 m B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* With both PMOS off the stack node floats, and the gates' edges kicked it to -2.25 V (5.85 V across Xp2's
+* oxide) as EN fell at ff_hot; 20 fF to VDDA holds it.
+Xc1 m VDDA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends
 
 * transmission gate

@@ -38,6 +38,10 @@ Xp8 lyb ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 * VNEG sets the ratio and lets ly follow VNEG down while it deepens, so the latch wakes in the off state.
 XCK aa ly sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCL ly VNEG sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* 8 fF holds lyb near VSS while VNEG first deepens, so Xn5 pulls ly to VNEG as soon as abs(VNEG) passes its
+* threshold (about -1.1 V). Without it lyb sank with VNEG, the latch stayed undecided to about -1.6 V, and in a
+* mismatch sample the series switch's gate sat near VSS at -1.3 V and tied VNEG to ground through S_gnd.
+XCLB lyb VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * output buffers VSS to VNEG
 * A small first stage keeps the output's edge from coupling back into the latch through the Miller capacitance.

@@ -112,7 +112,7 @@ Second round (cases 1 to 5)
 Changes after review
 --------------------
 
-Two changes to the plan came out of block and whole-circuit runs. They carry the same kind of review line.
+Three changes to the plan came out of block and whole-circuit runs. They carry the same kind of review line.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,15 @@ Two changes to the plan came out of block and whole-circuit runs. They carry the
      - high
      - Two strings, both on while the sensing runs, one comparator on each, the mode picks the output.
      - ``sequence`` steps 3 and 4; ``parallel_*`` rows
+   * - C3
+     - In one mismatch sample at tt the wake stopped at -1.34 V and VNEG returned to -0.98 V: the series level
+       shifter's latch, its input low, was still undecided there and its output buffer closed S_ser onto NB,
+       which S_gnd holds at VSS. Every sample decided only from about -1.4 V (tt) and -1.6 V (ss_cold).
+     - high
+     - An 8 fF cap holds the latch's idle side near VSS while VNEG first deepens, so the latch decides as soon
+       as its NMOS can pull (-1.14 V at tt, -1.31 V at ss_cold, -0.96 V at ff_hot).
+     - ``benches/blocks/nls_rest.sp`` (crossings configuration, 8 mismatch samples at tt); rows
+       ``series_mc_*`` and ``parallel_mc_*``
 
 Review of the first landing (D1 to D8)
 --------------------------------------
@@ -178,7 +187,7 @@ shows it.
    * - D4
      - A boosted gate reaches 5.59 V of oxide at ff_hot.
      - high
-     - Boost caps halved, so the boost is about 0.8 VDDA.
+     - Boost caps of 0.1 pF (7 by 7 um MIM), so the boost is about 0.8 VDDA.
      - ``soa_gox_wake``, ``soa_gox_wake_shallow``, ``soa_gox_sequence`` at ff_hot
    * - D5
      - The standby bench read the decay of the power-up charge, and power-up forward-biases the wells.
@@ -190,10 +199,13 @@ shows it.
      - The negative level shifter flips only below about -2 V, so the wake trip sat at the shallow trip and a
        100 uA shallow wake stalled.
      - high
-     - The latch is set through a MIM from the full VDDA edge and rests on a cap to VNEG; a wake trip at -1.40 V
-       on the shallow string with its own comparator; an NMOS from NB to VSS on a drive from VDDA; the parallel
-       switch rests closed through the wake.
-     - ``benches/blocks/nls.sp`` at -1.2 V and ss_cold; ``wake_shallow`` at 100 uA
+     - The latch is set through a MIM from the full VDDA edge and rests on a cap to VNEG; a wake tap on the
+       shallow string with its own comparator; an NMOS from NB to VSS on a drive from VDDA; the parallel
+       switch rests closed through the wake and the shallow settling. Not closed: at ss_cold the shifter
+       still does not flip between -1.6 and -2.0 V, so the wake trip sits at -2.13 V rather than -1.5 V, and the
+       100 uA shallow wake misses 10 us at ff_hot.
+     - ``benches/blocks/nls.sp`` (``--at vneg=...``); ``wake_shallow`` at 100 uA (pending); ``nls_band``
+       (pending)
    * - D7
      - With VREF missing, every tap reads the trip, the wake ends on one packet, and READY rises on the
        comparator's offset.
@@ -229,8 +241,9 @@ Review of the repairs (V1 to V5)
    * - V2
      - Cascodes with their body at the source still need abs(VNEG) above two thresholds.
      - high
-     - Latch set through a MIM from a VDDA edge, held by the cross-coupled pair.
-     - ``benches/blocks/nls.sp`` at -1.2 V and ss_cold
+     - Latch set through a MIM from a VDDA edge, held by the cross-coupled pair. It flips at -1.2 V at tt and
+       ff_hot but not between -1.6 and -2.0 V at ss_cold (pending row ``nls_band``).
+     - ``benches/blocks/nls.sp`` at each corner with ``--at vneg=...``
    * - V3
      - A join at -1.5 V lifts NB about 0.5 V above VSS through S_gnd's weak drive.
      - high
@@ -263,10 +276,11 @@ Two more findings
      - The kit's cell netlists carry no junction areas; at ff, -40 C and 3.6 V the sequencer's flops fell to an
        all-zero state and the pump stopped.
      - high
-     - Every kit cell of the sequencer is simulated from its extracted layout (``parasitics = "c"``); an illegal
-       state sends the sequencer to the off state on the next edge, which wakes again.
-     - ``tests/test_seq.py`` (four forced states, each left within one edge); parallel at 100 uA at ff_cold in
-       ``docs/crossings.md``
+     - An illegal state sends the sequencer to the off state on the next edge, which wakes again. The kit cells
+       extracted by ``signoff extract`` are simulated by ``make seq-extracted``, since signoff's own runs take
+       the kit's SPICE (pending row ``kit_cells_extracted``, a tool item).
+     - ``tests/test_seq.py`` (forced states, each left within one edge); ``make seq-extracted``; parallel at
+       100 uA at ff_cold in ``docs/crossings.md``
    * - F2
      - The regulation bands were judged over about two comparator cycles at 10 uA.
      - medium

@@ -44,6 +44,12 @@ does not flip between -1.6 and -2.0 V (block bench, `docs/failures.md`), and at 
 -1.5 V. The wake trip sits at -2.13 V for that reason, so that the join and every later change of mode happen
 below the band.
 
+The level shifter's rest bench (`nls_rest`, added with the cap that holds the latch's idle side; it is in
+`make crossings` but not in the run above) was run by hand at the sign-off corners only (`signoff sim
+crossings/negpump_crossings.toml nls_rest --corner C`): the series output is decided at -1.14 V at tt (-1.12 to
+-1.16 V over 8 mismatch samples), -1.31 V at ss_cold and -0.96 V at ff_hot, against -1.41, -1.63 and -1.08 V
+without the cap.
+
 ## Whole circuit at the other corners of the box (commit 1feac86)
 
 | Bench | ss_hot (ss, 85 C, 3.0 V) | ff_cold (ff, -40 C, 3.6 V) | Limit |

@@ -240,3 +240,29 @@ The standby bench now runs 40 us with the clock low and takes the idle current o
 tt against 8.2 uA over 2.5 to 3.5 us, which was the decay of the power-up charge. The power-up forward bias
 (0.45 to 0.73 V) is not mended: the p-wells rise with the deep n-well as VDDA ramps, and the sequencer's cells
 forward-bias their own inner nodes by 0.49 to 0.61 V at clock edges (`make seq-extracted`, ff_cold).
+
+## Series switch half on in a mismatch sample
+
+In the clean-clone `.ci/run` of commit 4cf6680, sample 1 of 8 at tt never raised READY: series stayed at -2.32 V
+and parallel at -1.16 V. A rerun of the series sample by hand with its waveforms kept (same deck, seed and
+start-up file) showed the wake stop at -1.34 V at 1.45 us and VNEG return to -0.98 V, where it stayed for 4 us:
+the series shifter's latch was still undecided (ly -0.70 V, lyb -0.56 V at VNEG = -1.34 V), its output buffer read
+the middle level as high, and S_ser closed onto NB, which S_gnd holds at VSS. The cause is in every sample, not
+only this one: with its input low the latch has no drive until abs(VNEG) passes about two thresholds, because lyb
+sinks with VNEG through the junctions while the cascode lifts it only to about -0.5 V. The new block bench
+`benches/blocks/nls_rest.sp` (VNEG ramped at 1 V/us, inputs low) decided the series output at -1.41 V at tt,
+-1.63 V at ss_cold and -1.08 V at ff_hot, with the series gate at 63 % of VNEG at -1.3 V (tt). Two sizes of the cap
+from ly to VNEG (5 and 5.5 um) left the latch undecided at -1.2 V (8 mismatch seeds by hand); a cap of 8 fF from
+lyb to VSS (2 by 2 um) holds lyb up, so the latch's NMOS pulls ly down as soon as it can: the output is decided at
+-1.14 V at tt (-1.12 to -1.16 V over 8 mismatch samples), -1.31 V at ss_cold and -0.96 V at ff_hot (`signoff sim
+crossings/negpump_crossings.toml nls_rest`). The price is a slower flip into the on state at the deep trip: 123 ns
+against 68 ns at ss_cold and -2.1 V, 44 ns against 13 ns for the ground switch at tt and -1.8 V (nls bench), both
+inside the sequencer's 7-cycle mask; 18 fF (3 by 3 um) took 183 ns at ss_cold and -2.1 V.
+
+## Oxide of the clock generator's flops at power-down
+
+The pdown bench at ff_hot put 5.85 V across the gate and drain of the second PMOS of a flop's NOR
+(`xclk.xf2.xg2.xp2`, at 4.13 us, as the flops are reset after EN falls; `signoff sim signoff/negpump.toml pdown
+--corner ff_hot`, working tree of commit c5149c5): the node between the NOR's two PMOS floats while both are off
+and was kicked to about -2.25 V by the gates' edges. A 20 fF cap from that node to VDDA, as the NAND stacks and the
+flops' inner nodes already carry, brought the figure to 5.06 V in the same bench (t_off 0.44 us, unchanged).
