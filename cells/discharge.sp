@@ -1,12 +1,14 @@
 * Output discharge and lift
 
-.subckt discharge_gate EN VNEG VDDA VSS G kick=4 pull=1
+.subckt discharge_gate EN VNEG VDDA VSS G kick=4 pull=1 up=2
 
 XPI1 ENB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI1 ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate pull-up, cascode at VSS
-XP1 X1 ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Once VNEG is below about -0.6 V the clamp takes all of this current from VDDA into VNEG: 31 uA at tt and
+* 37 uA at ff_hot with VNEG at -2 V and l = 2, a load on the pump for as long as the drive is enabled.
+XP1 X1 ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l={up} ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 G VSS X1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate clamp to VNEG, three diodes and an enable
@@ -59,8 +61,10 @@ XNI3 LONB LON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 * gates at min(VDDA, VNEG + 4.5 V) while enabled, at VNEG otherwise
 XGD DIS VNEG VDDA VSS G discharge_gate
-* The parallel drive loads its gate with 45 um, so its pull-down and kick are larger.
-XGP PAR VNEG VDDA VSS GP discharge_gate kick=8 pull=4
+* The parallel drive loads its gate with 45 um, so its pull-down and kick are larger. It is enabled through the
+* whole wake and the shallow mode, so its pull-up is twice as long: 21 uA into VNEG at -2.5 V and ff_hot rather
+* than 39 uA, for a gate 0.3 V lower (VNEG + 3.0 V).
+XGP PAR VNEG VDDA VSS GP discharge_gate kick=8 pull=4 up=4
 
 * main switch, p-well at VNEG
 * Sized for about 1 mA, 0.5 us on 118 pF: a faster edge outruns the nodes that must follow VNEG up.

@@ -266,3 +266,15 @@ The pdown bench at ff_hot put 5.85 V across the gate and drain of the second PMO
 --corner ff_hot`, working tree of commit c5149c5): the node between the NOR's two PMOS floats while both are off
 and was kicked to about -2.25 V by the gates' edges. A 20 fF cap from that node to VDDA, as the NAND stacks and the
 flops' inner nodes already carry, brought the figure to 5.06 V in the same bench (t_off 0.44 us, unchanged).
+
+## Shallow wake at 100 uA and ff_hot
+
+The shallow wake at 100 uA did not reach -2.375 V in 10.3 us at ff_hot (7.37 us at tt, 6.65 us at ss_cold) in the
+clean-clone run of commit 4cf6680, and again after the level shifter's fix (`signoff sim ... wake_shallow --corner
+ff_hot --at iload=100u`, commit a8c2d0c). Its waveforms, rerun by hand, showed sub-pump A gaining only 11 uA over
+the load near -2 V, where the drawn sub-pump gives about 150 uA. The parallel drive of the discharge block is
+enabled through the whole wake and shallow mode, and its gate clamp to VNEG took its whole pull-up current from
+VDDA: 37.5 uA at -2 V and ff_hot, 31 uA at tt (a transient of that drive alone at fixed VNEG). A pull-up twice as
+long (l = 4 um) takes 21 uA at -2.5 V and ff_hot, with the gate 0.3 V lower; the shallow wake at 100 uA then took
+7.55 us at ff_hot, and parallel at ff_hot stayed in its band (-2.730 to -2.445 V, 150 uA -2.663 to -2.471 V).
+Lengths of 6 and 8 um take 15 and 11 uA but leave the gate of the NB pull-down within 0.4 V of VSS at -2.5 V.
