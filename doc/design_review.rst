@@ -201,11 +201,10 @@ shows it.
      - high
      - The latch is set through a MIM from the full VDDA edge and rests on a cap to VNEG; a wake tap on the
        shallow string with its own comparator; an NMOS from NB to VSS on a drive from VDDA; the parallel
-       switch rests closed through the wake and the shallow settling. Not closed: at ss_cold the shifter
-       still does not flip between -1.6 and -2.0 V, so the wake trip sits at -2.13 V rather than -1.5 V, and the
-       100 uA shallow wake misses 10 us at ff_hot.
-     - ``benches/blocks/nls.sp`` (``--at vneg=...``); ``wake_shallow`` at 100 uA (pending); ``nls_band``
-       (pending)
+       switch rests closed through the wake and the shallow settling; the parallel drive's pull-up halved, so
+       its clamp loads VNEG with 21 rather than 39 uA at ff_hot. Not closed: at ss_cold the shifter does not
+       flip between -1.5 and -2.0 V, so the wake trip sits at -2.13 V rather than -1.5 V.
+     - ``benches/blocks/nls.sp`` (``--at vneg=...``); ``wake_shallow`` at 100 uA; ``nls_band`` (pending)
    * - D7
      - With VREF missing, every tap reads the trip, the wake ends on one packet, and READY rises on the
        comparator's offset.
@@ -242,7 +241,7 @@ Review of the repairs (V1 to V5)
      - Cascodes with their body at the source still need abs(VNEG) above two thresholds.
      - high
      - Latch set through a MIM from a VDDA edge, held by the cross-coupled pair. It flips at -1.2 V at tt and
-       ff_hot but not between -1.6 and -2.0 V at ss_cold (pending row ``nls_band``).
+       ff_hot but not between -1.5 and -2.0 V at ss_cold (pending row ``nls_band``).
      - ``benches/blocks/nls.sp`` at each corner with ``--at vneg=...``
    * - V3
      - A join at -1.5 V lifts NB about 0.5 V above VSS through S_gnd's weak drive.

@@ -67,55 +67,79 @@ thirds of the devices. `sequence` and `standby` keep the synthesised cells as tr
 
 ## Results
 
-Every figure below is from the schematic: no layout is drawn yet. Stretch rows gate nothing; the mismatch rows
-(`*_mc_*`) list their 8 samples at tt.
+Every bench of `signoff/negpump.toml` runs the sub-pumps and mode switches from their extracted layout
+(capacitance only) and every other block from its schematic, so signoff reads each row as met or missed "on the
+schematic". Stretch rows gate nothing; the mismatch rows (`*_mc_*`) list their 8 samples at tt. The margin is the
+worst value's distance to the nearer bound, negative where the row is missed; every missed row is in
+`signoff/pending` with its reason.
 
-| Row | Limit | Unit | At tt | Worst (where) | Status |
-|---|---|---|---|---|---|
-| function_tt | at least 5, at most 5 |  | 5 | 5 (tt) | met on the schematic |
-| function | at least 5, at most 5 |  | 5 | 5 (tt) | met on the schematic |
-| series_min | at least -5.25, at most -4.75 | V | -4.985 | -4.9669 (ss_cold iload=10u) | met on the schematic |
-| series_max | at least -5.25, at most -4.75 | V | -4.919 | -4.9004 (ss_cold iload=10u) | met on the schematic |
-| parallel_min | at least -2.8, at most -2.2 | V | -2.611, -2.576 | -2.6107 (tt iload=10u) | met on the schematic |
-| parallel_max | at least -2.8, at most -2.2 | V | -2.479, -2.402 | -2.4017 (tt iload=100u) | met on the schematic |
-| wake | at most 10 | us | 5.003 | 5.4009 (ss_cold iload=10u) | met on the schematic |
-| pdown | at most 2 | us | 0.4074 | 0.46499 (ff_hot) | met on the schematic |
-| soa_fwd_sequence | at most 0.3 | V | 0.8537 | 0.9507 (ss_cold) | missed on the schematic |
-| soa_gox_sequence | at most 5.5 | V | 5.431 | 5.5862 (ff_hot) | missed on the schematic |
-| soa_fwd_wake | at most 0.3 | V | 0.8618 | 0.9507 (ss_cold iload=10u) | missed on the schematic |
-| soa_gox_wake | at most 5.5 | V | 5.431 | 5.5862 (ff_hot iload=10u) | missed on the schematic |
-| soa_fwd_series | at most 0.3 | V | 0.8452 | 0.9268 (ss_cold iload=10u) | missed on the schematic |
-| soa_gox_series | at most 5.5 | V | 6.343 | 7.3865 (ss_cold iload=10u) | missed on the schematic |
-| soa_fwd_parallel | at most 0.3 | V | 0.854, 0.8438 | 1.1522 (ss_cold iload=100u) | missed on the schematic |
-| soa_gox_parallel | at most 5.5 | V | 5.154, 5.147 | 5.4383 (ff_hot iload=10u) | met on the schematic |
-| soa_fwd_pdown | at most 0.3 | V | 0.8287 | 0.9179 (ss_cold) | missed on the schematic |
-| soa_gox_pdown | at most 5.5 | V | 6.638 | 7.5949 (ss_cold) | missed on the schematic |
-| soa_fwd_standby | at most 0.3 | V | 0.5057 | 0.6382 (ss_cold) | missed on the schematic |
-| soa_gox_standby | at most 5.5 | V | 3.3 | 3.6004 (ff_hot) | met on the schematic |
-| standby | at most 1 | uA | 8.284 | 12.817 (ss_cold) | missed on the schematic |
-| idd_parallel | at most 2 | mA | 0.5614 | 0.56139 (tt iload=100u) | met on the schematic |
-| series_mc_min | at least -5.25, at most -4.75 | V | -4.995, -4.996, -4.975, -4.999, -4.991, -4.979, -4.992, -5.008 | -4.975 (tt iload=10u sample 3) | met on the schematic |
-| series_mc_max | at least -5.25, at most -4.75 | V | -4.927, -4.933, -4.908, -4.932, -4.928, -4.916, -4.927, -4.938 | -4.9076 (tt iload=10u sample 3) | met on the schematic |
-| parallel_mc_min | at least -2.8, at most -2.2 | V | -2.548, -2.602, -2.547, -2.583, -2.611, -2.601, -2.619, -2.545, -2.575, -2.578, -2.57, -2.581, -2.581, -2.579, -2.59, -2.568 | -2.6192 (tt iload=10u sample 7) | met on the schematic |
-| parallel_mc_max | at least -2.8, at most -2.2 | V | -2.474, -2.449, -2.473, -2.446, -2.48, -2.483, -2.487, -2.471, -2.399, -2.408, -2.39, -2.394, -2.404, -2.415, -2.42, -2.397 | -2.3901 (tt iload=100u sample 3) | met on the schematic |
-| model_wake | at most 15 | % | - |  () | not measured |
-| seq_bench | at least 0, at most 0 |  | - |  () | not measured |
-| seq_reset | at least 0, at most 0 |  | - |  () | not measured |
-| flow_route | at least 0, at most 0 |  | - |  () | not measured |
-| flow_setup_slow | at least 0 | ns | - |  () | not measured |
-| flow_hold_slow | at least 0 | ns | - |  () | not measured |
-| flow_setup_fast | at least 0 | ns | - |  () | not measured |
-| flow_hold_fast | at least 0 | ns | - |  () | not measured |
-| flow_derate | at least 5 | % | - |  () | not measured |
-| parallel_150u_min | at least -2.8, at most -2.2 | V | -2.554 | -1.7786 (ss_cold iload=150u) | missed on the schematic (stretch) |
-| parallel_150u_max | at least -2.8, at most -2.2 | V | -2.386 | -1.733 (ss_cold iload=150u) | missed on the schematic (stretch) |
-| wake_5us | at most 5 | us | 5.003 | 5.4009 (ss_cold iload=10u) | missed on the schematic (stretch) |
-| soa_fwd_wake_shallow | at most 0.3 | V | 0.8537, 0.828 | 0.9507 (ss_cold iload=10u) | missed on the schematic |
-| soa_gox_wake_shallow | at most 5.5 | V | 5.431, 5.429 | 5.5862 (ff_hot iload=10u) | missed on the schematic |
-| rewake | at most -1.5 | V | -2.471 | -2.457 (ff_hot) | met on the schematic |
-| wake_shallow | at most 10 | us | - |  () | not measured |
+| Row | Limit | Unit | At tt | Worst (where) | Margin | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 5, at most 5 |  | 5 | 5 (tt) | 0 | met on the schematic |
+| function | at least 5, at most 5 |  | 5 | 5 (tt) | 0 | met on the schematic |
+| series_min | at least -5.25, at most -4.75 | V | -5.044 | -5.046 (ff_hot iload=10u) | 0.204 | met on the schematic |
+| series_max | at least -5.25, at most -4.75 | V | -4.965 | -4.9639 (ss_cold iload=10u) | 0.2139 | met on the schematic |
+| parallel_min | at least -2.8, at most -2.2 | V | -2.72, -2.693 | -2.7296 (ff_hot iload=10u) | 0.0704 | met on the schematic |
+| parallel_max | at least -2.8, at most -2.2 | V | -2.536, -2.48 | -2.445 (ff_hot iload=100u) | 0.245 | met on the schematic |
+| wake | at most 10 | us | 4.45 | 4.5518 (ss_cold iload=10u) | 5.448 | met on the schematic |
+| pdown | at most 2 | us | 0.4062 | 0.45796 (ff_hot) | 1.542 | met on the schematic |
+| soa_fwd_sequence | at most 0.3 | V | 0.7856 | 0.8809 (ss_cold) | -0.5809 | missed on the schematic |
+| soa_gox_sequence | at most 5.5 | V | 5.405 | 5.4049 (tt) | 0.0951 | met on the schematic |
+| soa_fwd_wake | at most 0.3 | V | 0.7002 | 0.8028 (ss_cold iload=10u) | -0.5028 | missed on the schematic |
+| soa_gox_wake | at most 5.5 | V | 4.864 | 4.8643 (tt iload=10u) | 0.6357 | met on the schematic |
+| soa_fwd_series | at most 0.3 | V | 0.7002 | 0.8083 (ss_cold iload=10u) | -0.5083 | missed on the schematic |
+| soa_gox_series | at most 5.5 | V | 5.06 | 5.0602 (tt iload=10u) | 0.4398 | met on the schematic |
+| soa_fwd_parallel | at most 0.3 | V | 0.6982, 0.6958 | 0.8232 (ss_cold iload=10u) | -0.5232 | missed on the schematic |
+| soa_gox_parallel | at most 5.5 | V | 4.802, 4.709 | 4.8477 (ff_hot iload=10u) | 0.6523 | met on the schematic |
+| soa_fwd_pdown | at most 0.3 | V | 0.7221 | 0.8165 (ss_cold) | -0.5165 | missed on the schematic |
+| soa_gox_pdown | at most 5.5 | V | 5.237 | 5.2372 (tt) | 0.2628 | met on the schematic |
+| soa_fwd_standby | at most 0.3 | V | 0.5703 | 0.7366 (ss_cold) | -0.4366 | missed on the schematic |
+| soa_gox_standby | at most 5.5 | V | 3.321 | 3.6059 (ff_hot) | 1.894 | met on the schematic |
+| standby | at most 1 | uA | 0.004995 | 0.09668 (ss_cold) | 0.9033 | met on the schematic |
+| idd_parallel | at most 2 | mA | 0.6412 | 0.64123 (tt iload=100u) | 1.359 | met on the schematic |
+| series_mc_min | at least -5.25, at most -4.75 | V | -5.05, -5.034, -5.05, -5.02, -5.033, -5.018, -5.043, -5.046 | -5.0502 (tt iload=10u sample 1) | 0.1998 | met on the schematic |
+| series_mc_max | at least -5.25, at most -4.75 | V | -4.973, -4.964, -4.971, -4.947, -4.963, -4.94, -4.972, -4.968 | -4.9396 (tt iload=10u sample 6) | 0.1896 | met on the schematic |
+| parallel_mc_min | at least -2.8, at most -2.2 | V | -2.694, -2.733, -2.691, -2.709, -2.682, -2.719, -2.722, -2.735, -2.696, -2.711, -2.699, -2.69, -2.694, -2.701, -2.698, -2.699 | -2.7347 (tt iload=10u sample 8) | 0.0653 | met on the schematic |
+| parallel_mc_max | at least -2.8, at most -2.2 | V | -2.509, -2.545, -2.511, -2.509, -2.501, -2.536, -2.5, -2.512, -2.463, -2.484, -2.467, -2.47, -2.46, -2.469, -2.483, -2.456 | -2.5453 (tt iload=10u sample 2) | 0.2547 | met on the schematic |
+| model_wake | at most 15 | % | - |  () | - | not measured |
+| seq_bench | at least 0, at most 0 |  | - |  () | - | not measured |
+| seq_reset | at least 0, at most 0 |  | - |  () | - | not measured |
+| flow_route | at least 0, at most 0 |  | - |  () | - | not measured |
+| flow_setup_slow | at least 0 | ns | - |  () | - | not measured |
+| flow_hold_slow | at least 0 | ns | - |  () | - | not measured |
+| flow_setup_fast | at least 0 | ns | - |  () | - | not measured |
+| flow_hold_fast | at least 0 | ns | - |  () | - | not measured |
+| flow_derate | at least 5 | % | - |  () | - | not measured |
+| parallel_150u_min | at least -2.8, at most -2.2 | V | -2.677 | -2.6961 (ss_cold iload=150u) | 0.1039 | met on the schematic (stretch) |
+| parallel_150u_max | at least -2.8, at most -2.2 | V | -2.429 | -2.4291 (tt iload=150u) | 0.2291 | met on the schematic (stretch) |
+| wake_5us | at most 5 | us | 4.45 | 4.5518 (ss_cold iload=10u) | 0.4482 | met on the schematic (stretch) |
+| soa_fwd_wake_shallow | at most 0.3 | V | 0.6907, 0.6776 | 0.8157 (ss_cold iload=100u) | -0.5157 | missed on the schematic |
+| soa_gox_wake_shallow | at most 5.5 | V | 4.637, 4.569 | 4.7232 (ss_cold iload=10u) | 0.7768 | met on the schematic |
+| rewake | at most -1.5 | V | -2.794 | -2.7034 (ss_cold) | 1.203 | met on the schematic |
+| wake_shallow | at most 10 | us | 2.026, 6.1 | 7.5489 (ff_hot iload=100u) | 2.451 | met on the schematic |
+| series_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
+| parallel_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
+| modechange_min | at least -5.25, at most -4.75 | V | -5.048 | -5.0514 (ss_cold) | 0.1986 | met on the schematic |
+| modechange_max | at least -5.25, at most -4.75 | V | -4.972 | -4.873 (ss_cold) | 0.123 | met on the schematic |
+| modechange_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
+| soa_fwd_modechange | at most 0.3 | V | 0.7473 | 0.84 (ss_cold) | -0.54 | missed on the schematic |
+| soa_gox_modechange | at most 5.5 | V | 5.328 | 5.3683 (ss_cold) | 0.1317 | met on the schematic |
+| misuse_vneg | at least -5.25 | V | -5.034 | -5.0381 (ff_hot) | 0.2119 | met on the schematic |
+| misuse_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
+| misuse_recovers | at least 1, at most 1 |  | 1 | 1 (tt) | 0 | met on the schematic |
+| misuse_ready_drop | at most 300 | ns | 162.6 | 162.7 (ff_hot) | 137.3 | met on the schematic |
+| soa_fwd_misuse | at most 0.3 | V | 0.7468 | 0.829 (ss_cold) | -0.529 | missed on the schematic |
+| soa_gox_misuse | at most 5.5 | V | 5.323 | 5.3274 (ss_cold) | 0.1726 | met on the schematic |
 
-Generated by `scripts/results_table.py` from the `.ci/run` of commit fc1fb47 on a clean clone with an empty HOME (2026-12-23, 37 min); its last line: SIGNOFF OPEN.
+Generated by `scripts/results_table.py` from the `.ci/run` of commit 39a667a on a clean clone with an empty HOME (2026-12-23, 40 min); its last line for negpump: SIGNOFF OPEN.
+
+The same run judged the drawn cells:
+
+| Configuration | Row | tt | ss_cold | ff_hot | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| `signoff/subpump.toml` | subpump_iout (uA) | 141.1 | 138.1 | 141.1 | at least 100 | SIGNOFF OPEN: met, open while the bench's clock generator and level shifter are not drawn |
+| `signoff/modesw.toml` | modesw_ron_par (Ohm) | 65.4 | 54.2 | 74.6 | at most 200 | SIGNOFF PASS |
+| `signoff/modesw.toml` | modesw_ron_ser (Ohm) | 67.0 | 55.7 | 76.1 | at most 200 | SIGNOFF PASS |
 
 ## Building and testing
 

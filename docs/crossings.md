@@ -41,7 +41,7 @@ six corners, with the reference sensed at each.
 
 The negative level shifter has a band in which neither its latch's kick nor its cascodes flip it: at ss_cold it
 does not flip between -1.6 and -2.0 V (block bench, `docs/failures.md`), and at ss_rc_low the band starts at
--1.5 V. The wake trip sits at -2.13 V for that reason, so that the join and every later change of mode happen
+-1.5 V. With the cap that now holds the latch's idle side (below) it also misses -1.5 V at ss_cold. The wake trip sits at -2.13 V for that reason, so that the join and every later change of mode happen
 below the band.
 
 The level shifter's rest bench (`nls_rest`, added with the cap that holds the latch's idle side; it is in
