@@ -6,8 +6,8 @@ XPI1 ENB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XNI1 ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate pull-up, cascode at VSS
-* Once VNEG is below about -0.6 V the clamp takes all of this current from VDDA into VNEG: 31 uA at tt and
-* 37 uA at ff_hot with VNEG at -2 V and l = 2, a load on the pump for as long as the drive is enabled.
+* With VNEG at -1 V and below, the clamp passes this current from VDDA into VNEG: at l = 2, 28 uA at -1 V and
+* 37 uA at -2 V (ff_hot), 31 uA at -2 V (tt), a load on the pump for as long as the drive is enabled.
 XP1 X1 ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l={up} ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 G VSS X1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -39,7 +39,7 @@ Xp8 lyb ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XCK aa ly sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCL ly VNEG sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 8 fF holds lyb near VSS while VNEG first deepens, so Xn5 pulls ly to VNEG as soon as abs(VNEG) passes its
-* threshold (about -1.1 V). Without it lyb sank with VNEG, the latch stayed undecided to about -1.6 V, and in a
+* threshold (about -1.1 V). Without it lyb sank with VNEG, the latch stayed undecided to -1.4 V (tt) or -1.6 V (ss_cold), and in a
 * mismatch sample the series switch's gate sat near VSS at -1.3 V and tied VNEG to ground through S_gnd.
 XCLB lyb VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 

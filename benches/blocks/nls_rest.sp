@@ -1,7 +1,8 @@
 * nls rest bench: both level shifters with their inputs low while VNEG first deepens from 0 V
 * In the wake the series switch must stay off and the parallel and ground switches on while VNEG passes
 * -0.8 to -1.6 V, where the shifters' latches have little drive. Prints the VNEG at which each output last
-* crosses 90 % of its rest level, and the series switch's gate share at VNEG = -1.0, -1.3 and -1.6 V.
+* crosses 90 % of its rest level, and the series switch's gate level (as a share of the swing, as in nls.sp)
+* at VNEG = -1.0, -1.3 and -1.6 V.
 .options klu
 
 Xup_ser ser vccd vdda 0 ser_h lvlup
@@ -26,17 +27,17 @@ Rnb nb 0 20k
 Vser ser 0 0
 Vpar par 0 0
 
-* gate levels as a share of VNEG: 1 at VNEG, 0 at VSS
-Bser xser 0 v = v(g_ser) / min(-0.05, v(vneg))
-Bgnd xgnd 0 v = v(g_gnd) / min(-0.05, v(vneg))
-Bpar xpar 0 v = v(g_par) / min(-0.05, v(vneg))
+* gate levels as a share of the swing, as in nls.sp: 0 at VSS (on), -1 at VNEG
+Bser xser 0 v = v(g_ser) / max(0.05, -v(vneg))
+Bgnd xgnd 0 v = v(g_gnd) / max(0.05, -v(vneg))
+Bpar xpar 0 v = v(g_par) / max(0.05, -v(vneg))
 
 .control
 set num_threads=1
 tran 0.25n 2.8u 0 1n uic
-meas tran t_ser when v(xser)=0.9 cross=last
-meas tran t_gnd when v(xgnd)=0.9 cross=last
-meas tran t_par when v(xpar)=0.1 cross=last
+meas tran t_ser when v(xser)=-0.9 cross=last
+meas tran t_gnd when v(xgnd)=-0.9 cross=last
+meas tran t_par when v(xpar)=-0.1 cross=last
 meas tran ser_rest_v find v(vneg) at=t_ser
 meas tran gnd_rest_v find v(vneg) at=t_gnd
 meas tran par_rest_v find v(vneg) at=t_par

@@ -252,7 +252,7 @@ only this one: with its input low the latch has no drive until abs(VNEG) passes 
 sinks with VNEG through the junctions while the cascode lifts it only to about -0.5 V. The new block bench
 `benches/blocks/nls_rest.sp` (VNEG ramped at 1 V/us, inputs low) decided the series output at -1.41 V at tt,
 -1.63 V at ss_cold and -1.08 V at ff_hot, with the series gate at 63 % of VNEG at -1.3 V (tt). Two sizes of the cap
-from ly to VNEG (5 and 5.5 um) left the latch undecided at -1.2 V (8 mismatch seeds by hand); a cap of 8 fF from
+from ly to VNEG (5 and 5.5 um) left the latch undecided at -1.2 V (4 mismatch seeds, by hand); a cap of 8 fF from
 lyb to VSS (2 by 2 um) holds lyb up, so the latch's NMOS pulls ly down as soon as it can: the output is decided at
 -1.14 V at tt (-1.12 to -1.16 V over 8 mismatch samples), -1.31 V at ss_cold and -0.96 V at ff_hot (`signoff sim
 crossings/negpump_crossings.toml nls_rest`). The price is a slower flip into the on state at the deep trip: 123 ns
