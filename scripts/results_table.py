@@ -57,8 +57,8 @@ def margin(limit, worst):
             distances.append(value - float(words[2]))
         elif len(words) == 3 and words[0] == "at" and words[1] == "most":
             distances.append(float(words[2]) - value)
-    if not distances:
-        return "-"
+        else:
+            raise SystemExit(f"results_table: cannot read the limit '{limit}'")
     return f"{min(distances):.4g}"
 
 
