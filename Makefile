@@ -12,7 +12,7 @@ CELLS := $(filter-out cells/negpump.sp,$(wildcard cells/*.sp))
 BENCH ?= sequence
 CORNER ?= tt
 
-.PHONY: all test sim layout layout-png crossings seq-extracted clean
+.PHONY: all test sim layout layout-png crossings seq-extracted model-params model-records datasheet clean
 
 all: build/seq.sp build/saves/negpump.save build/seq_cosim.vvp build/saves/negpump_cosim.save layout
 
@@ -113,6 +113,20 @@ seq-extracted: all
 	  $(PYTHON) scripts/seq_extracted.py build/seqx/$$corner/spec/seq/$$corner build/seqx/extracted.$$corner \
 	    | tee build/seqx/extracted.$$corner.log; \
 	done
+
+# model records too long for CI, on each corner's parameters from a sign-off run's model bench
+RUN_SPEC ?= build/signoff/negpump/spec
+RUN_NAME ?= $(error name the run that RUN_SPEC holds, as RUN_NAME="...")
+model-params:
+	$(PYTHON) scripts/model_params.py $(RUN_SPEC) "$(RUN_NAME)" > docs/data/model_params.csv.tmp
+	mv docs/data/model_params.csv.tmp docs/data/model_params.csv
+
+model-records: docs/data/model_params.csv model/negpump.sv model/negpump_tb.sv rtl/seq.sv
+	$(PYTHON) model/records.py docs/data/model_params.csv docs/data
+
+# datasheet plots: wake at the three corners from the run, records with the run's transistor points
+datasheet: model-records layout-png
+	$(PYTHON) scripts/datasheet_plots.py $(RUN_SPEC) docs/data docs/img "$(RUN_NAME)"
 
 clean:
 	rm -rf build

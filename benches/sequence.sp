@@ -1,10 +1,12 @@
 * negpump sequence: wake in deep mode, shallow, deep, power-down, wake again
-.include cells/negpump.sp
-.include build/saves/negpump.save
+.include build/negpump_cosim.sp
+.include benches/seq_cosim.sp
+.include build/saves/negpump_cosim.save
 .save v(vdda) v(vccd) v(clk) v(en) v(deep) v(vref) v(vneg) v(ready)
-.options klu
+* xspice bridges would cut trtol to 1 and triple the time points; the analog parts keep the usual 7
+.options klu xtrtol=7
 
-Xdut vdda vccd 0 clk en deep vref vneg ready negpump
+Xdut vdda vccd 0 clk en deep vref vneg ready negpump_cosim
 
 * supplies and reference, ramped so that the run starts from a known state
 Vdda vdda_s 0 pwl(0 0 100n {vdd})

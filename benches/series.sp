@@ -78,6 +78,10 @@ if t_c > 0
 end
 let window_us = (7.2u - t_ready) * 1e6
 print t_ready window_us
+
+* voltage across sub-pump B's last stage capacitor, plate to node, for the datasheet
+let mim_last = v(xdut.pb1) - v(xdut.xb.n3)
+meas tran mim_last_v max mim_last from=0.2u
 echo "window_cycles = $&cycles"
 set filetype=binary
 write soa.raw
