@@ -63,8 +63,10 @@ First round (R1 to R9)
    * - R9
      - The sequence bench as first planned would take 38 us and push CI past 30 minutes.
      - medium
-     - Shallow after deep is reached by the lift branch, the sequence is at most 20 us long.
-     - bench run times printed by ``.ci/run``
+     - Shallow after deep is reached by the lift branch, the sequence is at most 20 us long. The whole-circuit
+       benches other than standby run the sequencer through d_cosim, and the logic fault is aimed at the
+       sequencer's Icarus bench rather than a transistor run.
+     - bench run times printed by ``.ci/run``; pending row ``ci_time``
 
 Second round (cases 1 to 5)
 ---------------------------

@@ -102,7 +102,7 @@ module negpump #(
     always @(ref_above) ref_ok <= #(T_COMP) ref_above;
 
     // capacitance on VNEG: the load and the stages joined to it
-    real c_out;
+    real c_out = C_LOAD;
     always @* begin
         if (b_en && ser_on)
             c_out = C_LOAD + c_chain_out(2.0 / (1.0 / C_A + 1.0 / C_B), 2 * N_STAGES);

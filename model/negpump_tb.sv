@@ -6,10 +6,12 @@ module negpump_tb;
     real  vdda = 3.3;
     real  vref = 1.2;
     real  iload = 10e-6;
+    real  i_out;
+    logic joined_only = 1'b0;
     real  t_end = 12000.0;
     real  t_from = 8000.0;
     logic clk = 1'b0;
-    logic en = 1'b0;
+    logic en = 1'bx;
     logic deep = 1'b1;
     real  vneg;
     logic ready;
@@ -21,8 +23,11 @@ module negpump_tb;
 `else
     negpump dut (
 `endif
-        .VDDA(vdda), .CLK(clk), .EN(en), .DEEP(deep), .VREF(vref), .ILOAD(iload), .VNEG(vneg), .READY(ready)
+        .VDDA(vdda), .CLK(clk), .EN(en), .DEEP(deep), .VREF(vref), .ILOAD(i_out), .VNEG(vneg), .READY(ready)
     );
+
+    // with +regulation, the load is applied once sub-pump B has joined, as in the regulation benches
+    assign i_out = (!joined_only || dut.b_en) ? iload : 0.0;
 
     // 20 MHz, first rising edge at 110 ns as in the transistor benches
     initial begin
@@ -45,6 +50,7 @@ module negpump_tb;
         if ($value$plusargs("t_from=%f", t_from)) ;
         if ($value$plusargs("deep=%d", mode)) deep = mode[0];
         if ($value$plusargs("csv=%s", csv_name)) csv = $fopen(csv_name, "w");
+        if ($test$plusargs("regulation")) joined_only = 1'b1;
         target = deep ? -4.75 : -2.375;
         t_wake = -1.0;
         v_min = 0.0;
@@ -53,8 +59,10 @@ module negpump_tb;
         n = 0;
         if (csv) $fdisplay(csv, "t_us,vneg_v,ready,en,deep");
 
-        // enable at 200.5 ns, half-way up the transistor bench's edge
-        #200.5 en = 1'b1;
+        // EN falls from unknown, which resets the sequencer with no clock; enable at 200.5 ns, half-way up the
+        // transistor bench's edge
+        #1 en = 1'b0;
+        #199.5 en = 1'b1;
 
         // with +sequence, the sequence bench's schedule: shallow at 6.3 us, deep at 12.4 us, EN low 16 to 17 us
         if ($test$plusargs("sequence")) begin

@@ -3,7 +3,8 @@
 
 usage: records.py PARAMS.csv OUTDIR
 
-Writes parallel_regulation.csv, ripple.csv and wake_vdda.csv into OUTDIR.
+Writes parallel_regulation.csv, ripple.csv and wake_vdda.csv into OUTDIR. Regulation and ripple apply the load
+once sub-pump B has joined, as the regulation benches do; the wake carries its load from EN.
 """
 
 import csv
@@ -48,9 +49,10 @@ def compile_model(params, work):
     return binary
 
 
-def run(binary, vdda, deep, iload_ua):
+def run(binary, vdda, deep, iload_ua, regulation):
+    extra = ["+regulation"] if regulation else []
     done = subprocess.run(["vvp", "-n", str(binary), f"+vdda={vdda}", f"+deep={deep}", f"+iload={iload_ua * 1e-6:g}",
-                           "+t_end=16000", "+t_from=11000"], capture_output=True, text=True, timeout=600)
+                           "+t_end=16000", "+t_from=11000"] + extra, capture_output=True, text=True, timeout=600)
     if done.returncode:
         fail(f"vvp exit {done.returncode}")
     figures = {}
@@ -86,15 +88,15 @@ def main():
             print(f"records: corner {corner}", flush=True)
             binary = compile_model(params, Path(scratch))
             for load in PARALLEL_LOADS_UA:
-                f = run(binary, vdda, 0, load)
+                f = run(binary, vdda, 0, load, True)
                 regulation.append([corner, load, f"{f['vout_min_v']:.4f}", f"{f['vout_mean_v']:.4f}",
                                    f"{f['vout_max_v']:.4f}"])
                 ripple.append([corner, "parallel", load, f"{f['ripple_mv']:.2f}"])
             for load in SERIES_LOADS_UA:
-                f = run(binary, vdda, 1, load)
+                f = run(binary, vdda, 1, load, True)
                 ripple.append([corner, "series", load, f"{f['ripple_mv']:.2f}"])
             for supply in VDDA_POINTS:
-                f = run(binary, supply, 1, 10)
+                f = run(binary, supply, 1, 10, False)
                 wake.append([corner, supply, f"{f['wake_us']:.4f}"])
     write(out / "parallel_regulation.csv", ["corner", "iload_ua", "vout_min_v", "vout_mean_v", "vout_max_v"], regulation)
     write(out / "ripple.csv", ["corner", "mode", "iload_ua", "ripple_mv"], ripple)

@@ -8,7 +8,9 @@ and receives transistor_points.csv, IMG_DIR receives the PNGs, RUN names the run
 """
 
 import csv
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -16,6 +18,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 POINT_ROWS = ("series_min", "series_max", "parallel_min", "parallel_max", "parallel_150u_min", "parallel_150u_max",
@@ -143,6 +146,33 @@ def plot_ripple(data, img, run, points):
     finish(figure, axes, img / "series_ripple.png", run, "model: model/records.py; points: sign-off run")
 
 
+def plot_sequence(img, run):
+    """The model at its tt defaults through the sequence bench's stimulus."""
+    with tempfile.TemporaryDirectory() as scratch:
+        binary, trace = Path(scratch) / "model.vvp", Path(scratch) / "sequence.csv"
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/negpump_tb.sv"),
+                        str(ROOT / "model/negpump.sv"), str(ROOT / "rtl/seq.sv")], check=True)
+        subprocess.run(["vvp", "-n", str(binary), "+sequence", "+t_end=19800", "+t_from=19000", f"+csv={trace}"],
+                       check=True, capture_output=True)
+        rows = read_csv(trace)
+    t = [float(row["t_us"]) for row in rows]
+    figure, (logic, analog) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True,
+                                           gridspec_kw={"height_ratios": [1, 2]})
+    for offset, name in ((4, "en"), (2, "deep"), (0, "ready")):
+        logic.step(t, [offset + 1.5 * int(row[name]) for row in rows], where="post", lw=1.0)
+        logic.text(-0.3, offset + 0.3, name.upper(), ha="right", fontsize=7)
+    logic.set_yticks([])
+    logic.set_ylim(-0.5, 6)
+    analog.plot(t, [float(row["vneg_v"]) for row in rows], lw=1.0, color="tab:blue")
+    for level in (-4.75, -5.25, -2.2, -2.8):
+        analog.axhline(level, color="0.6", lw=0.6, ls=":")
+    analog.set_xlabel("time (us)")
+    analog.set_ylabel("VNEG (V)")
+    logic.set_title("Sequence: deep, shallow, deep, EN low and again (model, tt)")
+    logic.set_xlim(-1, 20)
+    finish(figure, analog, img / "sequence.png", run, "model: negpump.sv at its tt defaults")
+
+
 def main():
     if len(sys.argv) != 5:
         fail(__doc__.strip().splitlines()[2])
@@ -152,6 +182,7 @@ def main():
     plot_wake(spec, img, run)
     plot_regulation(data, img, run, points)
     plot_ripple(data, img, run, points)
+    plot_sequence(img, run)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,4 @@
+// prints no figure
+module prints_nothing;
+    initial $finish;
+endmodule

@@ -61,9 +61,52 @@ The core (two sub-pumps and the mode switches) takes 0.037 mm2.
 
 ![subpump](docs/img/subpump.png) ![modesw](docs/img/modesw.png)
 
-The whole-circuit benches other than `sequence` and `standby` run the sequencer as `rtl/seq.sv` in Icarus through
-ngspice's d_cosim (`benches/seq_cosim.sp`), each output driving a kit inverter, because its kit cells were two
-thirds of the devices. `sequence` and `standby` keep the synthesised cells as transistors.
+The whole-circuit benches other than `standby` run the sequencer as `rtl/seq.sv` in Icarus through ngspice's
+d_cosim (`benches/seq_cosim.sp`), each output driving a kit inverter, because its kit cells were two thirds of the
+devices and kept the sequence bench at 30 min a run. `standby` keeps the synthesised cells as transistors, for
+their leakage.
+
+## Model
+
+`model/negpump.sv` is a real-number SystemVerilog model of the whole macro for chip simulation, written from the
+charge-transfer law of each sub-pump. Its logic is `rtl/seq.sv` itself. Each sub-pump delivers C (V - Voc) / N per
+pumping cycle, with Voc = -N VDDA / (1 + alpha), so that its output resistance is N / (f C); the two run alone,
+in parallel or chained by the sequencer's switch outputs, and the clock gate acts on each half-cycle. The
+divider is its three trip levels scaled with VREF, the comparator its offset and delay, and the discharge, the lift
+and the parallel drive's clamp are currents against VNEG. Its ports are those of the macro, with VDDA and VREF as
+`real` inputs, VNEG as a `real` output and the load current as a further `real` input, ILOAD (A, into VNEG); the
+load capacitance is the parameter C_LOAD (100 pF). It runs in Icarus (`iverilog -g2012`), which takes real ports and
+real parameters as written.
+
+The `model` bench (`model/characterise.py`) takes the parameters at each corner from block simulations through
+signoff's header and netlist: each sub-pump's open-circuit level and output resistance at 20 MHz from two load
+points, the divider's trips and load, the comparator's offset and delay, and the pull-up currents at two levels.
+It then runs the model and its own transistor wake-up (the `wake` deck, stopped once VNEG is 100 mV inside the
+band) and prints `wake_err_pct` with the model's figures and parameters. Records too long for CI run on the model
+as make targets (`make model-records`), with each corner's parameters from a named run in
+`docs/data/model_params.csv`; their results are in `docs/data/` and plotted in the datasheet.
+
+## Sequencer logic
+
+`benches/seqbench.sv` is a self-checking testbench of the sequencer around the model: a wake in each mode, both
+mode changes, power-down with CLK stopped at the instant EN falls, a second wake, EN pulses shorter than a clock
+period, DEEP changing during the wake and the lift, the settling mask, the lift's overshoot, and a reference that
+never arrives, then arrives late and is lost. `benches/seq_reset.sv` starts every flop unknown, drops EN with no
+clock, then releases it, and counts the outputs that are ever unknown after that. `flow/run.py` takes `rtl/seq.sv`
+through the stock OpenROAD flow for sky130_fd_sc_hd (`flow/config.mk`, `flow/seq.sdc`) at 20 MHz, repaired at the
+kit's slow and fast Liberty corners with a 5 % derate, routed and filled, then times the routed netlist with one
+corner loaded at a time (`flow/sta.tcl`). The flow's `make lvs` fails as installed and is not run.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project; its row must fail there.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| A phase instance of the clock generator copied from the one before it | `tests/faults/clkgen_phase_copy.patch` | `subpump_iout` (`signoff/subpump.toml`) |
+| A p-well tap of the drawn sub-pump left without its via | `tests/faults/well_tap_via.patch` | LVS (`signoff/subpump.toml`) |
+| The deep string's partial divider unit typed one decimal place short | `tests/faults/divider_unit_slip.patch` | `model_series`, the model's deep level |
+| The state flops' asynchronous reset left out | `tests/faults/seq_state_reset.patch` | `seq_reset` |
 
 ## Results
 
@@ -144,7 +187,8 @@ The same run judged the drawn cells:
 ## Building and testing
 
 You need the SKY130 PDK under `$PDK_ROOT` (sky130A), Yosys with read_slang, ngspice with its d_cosim code model
-and Icarus Verilog (iverilog, vvp), Magic, Python 3 with NumPy and pytest, and the sign-off command `signoff`,
+and Icarus Verilog (iverilog, vvp), Magic, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest
+(and Matplotlib for `make datasheet`), and the sign-off command `signoff`,
 which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -157,6 +201,9 @@ SIGNOFF OPEN means that every failure is on the pending list.
 | `make layout-png` | writes the pictures of the drawn cells in `docs/img/` (needs KLayout's Python module, `$PYTHON_EXE`) |
 | `make crossings` | runs each block's bench at the crossings of the specification's ranges, and the whole circuit at the two other corners of the box; writes `docs/crossings_runs.md` |
 | `make seq-extracted` | runs the sequencer's block bench with its kit cells from their extracted layout |
+| `make model-params RUN_NAME="..."` | collects each corner's model parameters from a sign-off run (`RUN_SPEC`, default `build/signoff/negpump/spec`) into `docs/data/model_params.csv` |
+| `make model-records` | runs the long records on the model: parallel load regulation, ripple against load, wake against VDDA |
+| `make datasheet RUN_NAME="..."` | writes the datasheet's plots in `docs/img/` from the run and the records |
 | `.ci/run` | installs what CI needs, runs `make test`, and prints the pending list and each bench's run time |
 
 The test command is `make test`.
@@ -167,11 +214,13 @@ The test command is `make test`.
 |---|---|
 | `cells/` | one subcircuit a file; `negpump.sp` is the top level |
 | `rtl/seq.sv` | the sequencer |
+| `model/` | the real-number model, its testbench, its command bench and the records |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `layout/` | Magic Tcl scripts of the drawn cells |
-| `benches/` | ngspice decks, one for each bench that the sign-off rows name; `blocks/` holds one short bench a block |
+| `benches/` | ngspice decks, one for each bench that the sign-off rows name, and the sequencer's Icarus benches; `blocks/` holds one short bench a block |
 | `crossings/` | the configuration of the crossing runs (not run by CI) |
 | `meas/soa.py` | largest junction forward bias and gate-oxide voltage of a run |
 | `scripts/` | synthesis, netlist conversion and report helpers |
 | `signoff/` | the sign-off configurations (`negpump`, and `subpump` and `modesw` for the drawn cells), the locked limits and the pending list |
 | `tests/` | pytest tests; `cases/` holds their inputs, `faults/` the planted faults that the configurations list |
-| `docs/` | review evidence and design failures; `doc/design_review.rst` holds the review table |
+| `docs/` | the datasheet, review evidence and design failures, the model's records (`data/`) and plots (`img/`); `doc/design_review.rst` holds the review table |

@@ -278,3 +278,44 @@ VDDA: 37.5 uA at -2 V and ff_hot, 31 uA at tt (a transient of that drive alone a
 long (l = 4 um) takes 21 uA at -2.5 V and ff_hot, with the gate 0.3 V lower; the shallow wake at 100 uA then took
 7.55 us at ff_hot, and parallel at ff_hot stayed in its band (-2.730 to -2.445 V, 150 uA -2.663 to -2.471 V).
 Lengths of 6 and 8 um take 15 and 11 uA but leave the gate of the NB pull-down within 0.4 V of VSS at -2.5 V.
+
+## Model wake-up 14 % short of the transistors'
+
+The first cut of the model woke in 3.84 us at tt where the transistors took 4.45 us (the model bench's deck run by
+hand on the working tree of commit 9c139a0, with the block parameters of `signoff sim signoff/negpump.toml model
+--corner tt`). Side by side with the transistor wake (VNEG, the sequencer's pump_en and b_en saved), the model
+started pumping 100 ns early and gained a further 0.1 to 0.2 us over the wake. The reference-present comparator
+runs only with the sensing, so the sequencer sees the reference two cycles after it leaves standby, and the model
+had taken the reference as present from the start. The model also charged only the 100 pF, where each stage node of
+a running chain follows the output by its share k / N and adds C (k / N)^2. With the reference gated by the sensing
+and the stage capacitance on VNEG (C (N + 1)(2N + 1) / 6N for a chain of N stages), the model woke in 4.14 us and the
+error fell to 7.0 % (`signoff sim signoff/negpump.toml model --corner tt`, commit a3e4c91's tree).
+
+## Model bench: parallel clamp read through a test resistor
+
+The first pull-up deck tied each discharge block's NB input to its VNEG through 100 kOhm, as the discharge block
+bench does. The parallel drive closes NB's pull-down to VSS, so that resistor drew 25 uA at -2.5 V and the clamp
+read 39 uA at tt. NB is now held only by 2 pF and 1 GOhm to ground, and the clamp reads 17.7 uA.
+
+## Model open-circuit test read NaN
+
+The model's known-answer test (`tests/test_model.py`, the series chain with no load and the trips out of reach)
+read NaN. The capacitance on VNEG is set by an `always @*` block, which Icarus does not run at time zero, so the
+first time step divided by zero; with a load current the first step had gone positive and was clamped to ground,
+which hid it. The capacitance now starts at the load's value.
+
+## Reset test read known outputs as unknown
+
+The first reset test reported pump_en and b_en unknown 5 ns after EN fell, while a monitor at the same instant
+printed them as 0. Icarus returned unknown from `$isunknown` on a bit of the output vector selected by the loop
+index. The test now compares each bit with 0 and 1 by case equality, and reports no unknown output on the RTL, and
+all 12 with the state flops' asynchronous reset left out.
+
+## Sequence bench time
+
+The sequence bench took 29.6 to 30.6 min a run with the sequencer as the kit's transistors (clean-clone run of
+commit 39a667a), which alone kept `.ci/run` above 30 min. It now runs `rtl/seq.sv` through d_cosim as the other
+whole-circuit benches do, each output driving a kit inverter: 19.5 min at tt with three other runs beside it
+(`signoff sim signoff/negpump.toml sequence --corner tt`, commit a3e4c91's tree), steps_ok 5, rewake -2.788 V. Its
+worst oxide figure moved from 5.405 V (kit cells) to 5.465 V, at a gate of sub-pump A 0.12 us after the change to
+shallow mode. `standby` keeps the kit cells as transistors for the sequencer's leakage.

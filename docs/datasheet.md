@@ -1,0 +1,144 @@
+# negpump datasheet
+
+negpump is the negative high-voltage generator for the embedded flash of a SKY130 microcontroller. You enable it
+with EN and choose its level with DEEP: -5.0 V for the deep bias at light load, or -2.5 V for the shallow erase
+bias at up to 100 uA. It pumps from VDDA (3.0 to 3.6 V) on a 20 MHz clock from your chip, regulates against your
+1.2 V reference, and tells you with READY when VNEG is in the band of the mode you asked for. Its sequencer runs
+from your 1.8 V core supply, so every control pin is ordinary 1.8 V logic.
+
+Two three-stage NMOS charge pumps (sub-pumps A and B) run on interleaved non-overlapping phases. For the shallow
+bias they work in parallel, each into VNEG; for the deep bias they chain into one six-stage pump. Comparators on a
+resistor divider from VREF gate the clock on each half-cycle, so the output is regulated without an error
+amplifier. Each pump transistor is a 5 V NMOS in its own p-well inside deep n-well, and the level shifters that
+drive the mode switches swing between ground and VNEG.
+
+## Block diagram
+
+```
+ CLK EN DEEP (1.8 V)                                   READY
+      |                                                  ^
+  +---v------------------ seq (sky130_fd_sc_hd, VCCD) ---+------+
+  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, ref_ok (lvldn)
+  +---+------------------------------------------------------+---+
+      | lvlup (1.8 V to VDDA)                                |
+      v                                                      v
+  clkgen --PA/BA--> subpump A --NA-- modesw --NB-- subpump B --> VNEG -- 100 pF + load
+    ^     --PB/BB---------------------------------^            |
+    |                nls (GND..VNEG) --> S_ser S_par S_gnd       |
+    +-- comp x3 <-- TAPW, TAPS, TAPD -- divider (two strings) -----+
+        reference-present comparator <-- VREF
+                             discharge (power-down, lift) -------+
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | pump, clock drivers, comparators, level shifters |
+| VCCD | supply | 1.60 to 1.95 V | sequencer and its level shifters |
+| VSS | ground | 0 V | ground and substrate; the deep n-wells sit at VDDA |
+| CLK | input | 1.8 V logic | 20 MHz clock; you may stop it while EN is low |
+| EN | input | 1.8 V logic | 1 runs; 0 discharges VNEG and stands by, and resets the sequencer at once |
+| DEEP | input | 1.8 V logic | 1 deep (series, -5.0 V), 0 shallow (parallel, -2.5 V) |
+| VREF | input | 1.2 V | reference; loaded with up to 3 uA, only while EN is high |
+| VNEG | output | -5.25 to 0 V | the negative output; rated for 100 pF of load |
+| READY | output | 1.8 V logic | VNEG is in the band of the mode asked for |
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VCCD | 1.60 | 1.8 | 1.95 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 20 | | MHz |
+| VREF | | 1.2 | | V |
+| Load capacitance on VNEG | | 100 | | pF |
+| Load current, deep mode | | 10 | | uA |
+| Load current, shallow mode | 10 | | 100 | uA |
+
+Every figure below was simulated at three corners: tt (typical process, 3.3 V, 27 C), ss_cold (slow, 3.0 V,
+-40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 85 C, low resistors and capacitors), with VCCD at
+1.8, 1.60 and 1.95 V. The crossings of these ranges (slow and hot, fast and cold, and others) were run once on each
+block; they are in `docs/crossings.md`.
+
+## Using it
+
+### Modes and the sequence
+
+Raise EN with DEEP set to the mode you want. The sequencer synchronises EN to CLK, waits for the reference, and
+starts sub-pump A alone, joined to VNEG through the parallel switch. Once VNEG passes the wake trip (about
+-2.13 V), where the level shifters have swing at every corner, every mode switch opens for seven clock cycles
+while the divider settles, and sub-pump B then joins: in series for deep mode, in parallel for shallow mode. READY
+rises on the first comparator cycle that finds VNEG at its trip, with VNEG in the band.
+
+You can change DEEP at any time. READY falls within four clock cycles of the change, every switch opens for seven
+cycles, and the new mode's switches close. From deep to shallow, the lift branch of the discharge block pulls VNEG
+up, gated by the comparator, until it crosses the shallow trip; from shallow to deep, the chain pumps down. READY
+rises again once VNEG is in the new band.
+
+Drop EN to power down. The sequencer resets at once, with or without CLK, so you may stop CLK at the same edge.
+The discharge switch pulls VNEG and the pump's inner nodes to ground within the time given below, and the macro
+then draws only leakage. A second EN works as the first.
+
+The timing below is the model's run of the sequence bench's stimulus: EN at 0.2 us in deep mode, shallow at
+6.3 us, deep again at 12.4 us, EN low from 16 to 17 us.
+
+![Sequence](img/sequence.png)
+
+### Wake-up
+
+![Wake-up at the three corners](img/wake.png)
+
+### Regulation
+
+In shallow mode each sub-pump's half-cycle is gated on its own, so each packet is about 60 mV on 100 pF and the
+two sub-pumps' packets interleave. The regulated level falls with load by the pump's output resistance only until
+the comparator stops gating, so it holds its band to 150 uA at every corner.
+
+![Parallel load regulation](img/parallel_regulation.png)
+
+![Series ripple](img/series_ripple.png)
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+"Transistors, extracted core" means the whole circuit in ngspice with the sub-pumps and mode switches from their
+extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated
+wire loads; signoff reports such rows as met "on the schematic". "Model" means `model/negpump.sv` with the block
+parameters that its bench simulated at the same corner.
+
+## Safe operating area
+
+SOA_TEXT
+
+## Area
+
+The drawn core, both sub-pumps (one cell, `subpump`, placed twice) and the mode switches (`modesw`), takes
+0.037 mm2: 14761 um2 for each sub-pump and 7362 um2 for the mode switches, from their GDS as drawn by
+`layout/*.tcl`. The other blocks are not drawn yet.
+
+![subpump](img/subpump.png) ![modesw](img/modesw.png)
+
+## Misuse
+
+| Case | Behaviour | Shown by |
+|---|---|---|
+| Reference missing at EN | The sequencer waits in the wake with the pump stopped and READY low; a missing reference reads as VNEG at its trip on every tap, so VNEG cannot be overdriven. Once VREF arrives the wake goes on. | `misuse`, seqbench |
+| Reference lost while running | READY falls within 300 ns and the pump stops; VNEG never goes below -5.25 V. | `misuse_ready_drop`, `misuse_vneg` |
+| DEEP changed during the wake or the lift | The mode is taken at the wake trip and changed again after the settling mask; READY follows the mode last asked for. | `modechange`, seqbench |
+| EN pulse shorter than a clock period | A short low pulse resets the sequencer at once and a whole wake follows; a short high pulse from standby does not start the pump. | seqbench |
+| EN back during the discharge | The wake starts again from wherever VNEG is. | `modechange` |
+
+## The model
+
+`model/negpump.sv` has the macro's ports, with VDDA and VREF as `real` inputs, VNEG as a `real` output and the
+load current as a further `real` input, ILOAD (A, into VNEG). Its logic is the sequencer's RTL, so you must compile
+`rtl/seq.sv` with it. Its defaults are the tt figures; take another corner's from `docs/data/model_params.csv`.
+It runs in Icarus Verilog with `-g2012`. It reproduces the wake-up, the regulated levels and ripple, the mode
+changes and the power-down; it has no junctions, oxide or supply current.
+
+## What is not met
+
+NOT_MET_TEXT
