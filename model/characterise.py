@@ -67,7 +67,7 @@ Vref vref 0 1.2
 Vneg vneg 0 -5
 .control
 set num_threads=1
-dc Vneg -6 0 0.005
+dc Vneg -6 0 0.05
 meas dc trip_w when v(tapw)=0
 meas dc trip_s when v(taps)=0
 meas dc trip_d when v(tapd)=0
