@@ -155,6 +155,8 @@ def spice(name, body, work, limit):
     text = (work / f"{name}.log").read_text()
     if done.returncode:
         fail(f"{name}: ngspice exit {done.returncode}")
+    if "mismatched XSPICE/co-simulator" in text:
+        fail(f"{name}: the sequencer's co-simulation did not load")
     for line in text.splitlines():
         if re.match(r"^\s*Error", line, re.I) or "failed" in line.lower() and "meas" in line.lower():
             fail(f"{name}: {line.strip()}")
@@ -242,7 +244,12 @@ def transistor_wake(work):
                      if not line.lower().startswith(".include") and not line.startswith("set filetype")
                      and not line.startswith("write "))
     cosim = (ROOT / "build/negpump_cosim.sp").read_text()
-    seq = (ROOT / "benches/seq_cosim.sp").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lowercases the netlist, sim_args included, so a path with capitals loads no simulation (0 inputs,
+    # 0 outputs); the sequencer's image is copied into the run folder under a lowercase name
+    shutil.copyfile(ROOT / "build/seq_cosim.vvp", work / "seq_cosim")
+    seq = (ROOT / "benches/seq_cosim.sp").read_text().replace("$ROOT/build/seq_cosim.vvp", "./seq_cosim")
+    if "./seq_cosim" not in seq:
+        fail("benches/seq_cosim.sp does not name $ROOT/build/seq_cosim.vvp")
     title, rest = body.split("\n", 1)
     rest = rest.replace(".endc", "wrdata wake_vneg.txt v(vneg)\n.endc", 1)
     figures = spice("wake", f"{title}\n{cosim}\n{seq}\n.param iload=10u\n.save v(vneg)\n{rest}\n", work, 1800)

@@ -110,9 +110,11 @@ Each fault is a patch that signoff applies to a copy of the project; its row mus
 
 ## Results
 
-Every bench of `signoff/negpump.toml` runs the sub-pumps and mode switches from their extracted layout
-(capacitance only) and every other block from its schematic, so signoff reads each row as met or missed "on the
-schematic". Stretch rows gate nothing; the mismatch rows (`*_mc_*`) list their 8 samples at tt. The margin is the
+Every ngspice bench of `signoff/negpump.toml`, the model bench's block and wake runs included, runs the
+sub-pumps and mode switches from their extracted layout (capacitance only) and every other block from its
+schematic, so signoff reads each row as met or missed "on the schematic". The model rows (`model_*`) are the
+model's figures with that corner's block parameters; `seq_bench`, `seq_reset` and the `flow_*` rows come from
+Icarus and OpenROAD at one corner ("configured"). Stretch rows gate nothing; the mismatch rows (`*_mc_*`) list their 8 samples at tt. The margin is the
 worst value's distance to the nearer bound, negative where the row is missed; every missed row is in
 `signoff/pending` with its reason.
 

@@ -111,7 +111,20 @@ parameters that its bench simulated at the same corner.
 
 ## Safe operating area
 
-SOA_TEXT
+The specification allows no junction forward-biased beyond 0.3 V and no gate oxide above 5.5 V, at any node, in
+any run. `meas/soa.py` reads every device terminal of each whole-circuit run over its whole transient (the kit's
+standard cells excepted, whose netlists have no junctions).
+
+| Figure | Worst | Where | Run |
+|---|---|---|---|
+| Gate-oxide voltage | SOA_GOX | SOA_GOX_WHERE | CI_RUN |
+| Junction forward bias | SOA_FWD | SOA_FWD_WHERE | CI_RUN |
+| Last stage capacitor (sub-pump B, plate to node) | MIM_MAX | series mode, 10 uA, MIM_WHERE | CI_RUN |
+
+The oxide figure is met in every run. The forward-bias figure is not: see "What is not met". The deep n-wells sit
+at VDDA and the p-wells at most 5.25 V below ground, so the deep n-well to p-well junction is reversed by at most
+8.9 V. The last stage's cap_mim_m3_1 holds the figure above; the kit's model files on this machine give no voltage
+rating for it, so check it against the foundry's rating of the MIM capacitor before you rely on it.
 
 ## Area
 
@@ -134,11 +147,26 @@ The drawn core, both sub-pumps (one cell, `subpump`, placed twice) and the mode 
 ## The model
 
 `model/negpump.sv` has the macro's ports, with VDDA and VREF as `real` inputs, VNEG as a `real` output and the
-load current as a further `real` input, ILOAD (A, into VNEG). Its logic is the sequencer's RTL, so you must compile
-`rtl/seq.sv` with it. Its defaults are the tt figures; take another corner's from `docs/data/model_params.csv`.
+load current as a further `real` input, ILOAD (A, into VNEG); VCCD and VSS are not ports of the model. Its logic
+is the sequencer's RTL, so you must compile `rtl/seq.sv` with it. Its defaults are the tt figures; take another corner's from `docs/data/model_params.csv`.
 It runs in Icarus Verilog with `-g2012`. It reproduces the wake-up, the regulated levels and ripple, the mode
 changes and the power-down; it has no junctions, oxide or supply current.
 
 ## What is not met
 
-NOT_MET_TEXT
+The following are not met, and each stands as an open row in `signoff/pending` with its reason.
+
+- Junction forward bias. The specification allows no junction to forward-bias beyond 0.3 V in any run. The
+  p-wells of the pump switches follow their lower terminal through cross-coupled well switches, which hold every
+  junction to 0.29 to 0.33 V once a sub-pump is running, but in a sub-pump's first cycles from rest (at the wake,
+  and when sub-pump B joins) a p-well rises 0.6 to 0.8 V above its source, and at power-up and power-down a well
+  or the parallel drive's hold diode reaches 0.4 to 0.9 V (worst at ss_cold). Six attempts are recorded in
+  `docs/failures.md`. The charge involved is that of a few cycles, but you should treat the macro as not meeting
+  this row.
+- Level-shifter band. The negative level shifters do not flip between -1.5 and -2.0 V at ss_cold, so the wake trip,
+  where sub-pump B joins, sits at -2.13 V rather than near -1.5 V. Every wake time is met with it.
+- The sub-pump's own sign-off (`signoff/subpump.toml`) stays open although its row is met at every corner, because
+  the clock generator and level shifter of its bench are not drawn.
+- The kit's standard-cell netlists carry no junction areas, and signoff simulates the sequencer's cells from them;
+  the sequencer's cells from their extracted layout are run by hand (`make seq-extracted`).
+- CI takes longer than its 30-minute aim.

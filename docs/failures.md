@@ -319,3 +319,12 @@ whole-circuit benches do, each output driving a kit inverter: 19.5 min at tt wit
 (`signoff sim signoff/negpump.toml sequence --corner tt`, commit a3e4c91's tree), steps_ok 5, rewake -2.788 V. Its
 worst oxide figure moved from 5.405 V (kit cells) to 5.465 V, at a gate of sub-pump A 0.12 us after the change to
 shallow mode. `standby` keeps the kit cells as transistors for the sequencer's leakage.
+
+## Model bench without its sequencer in a clean clone
+
+In the first `.ci/run` with the model bench (clean clone of commit ee4dee7, in a folder named with capitals), the
+model bench's transistor wake ran with its sequencer missing: ngspice lowercases the netlist, the path in
+d_cosim's sim_args included, so Icarus could not open the image ("mismatched XSPICE/co-simulator input counts:
+5/0"), the pump never started, and the run went to its 10.3 us end at 18 min of CPU a corner. The run was stopped.
+The bench now copies the image into its run folder under a lowercase name, as signoff does for its own decks, and
+fails at once on that warning.
