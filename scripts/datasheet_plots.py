@@ -116,7 +116,7 @@ def plot_regulation(data, img, run, points):
     for name in ("parallel_min", "parallel_max", "parallel_150u_min", "parallel_150u_max"):
         for corner, load, value in points.get(name, []):
             axes.plot(load, value, "o", color=COLOURS[corner], ms=4)
-    axes.plot([], [], "o", color="0.3", ms=4, label="transistors, extreme of the window")
+    axes.plot([], [], "o", color="0.3", ms=4, label="transistors, extremes from READY on")
     axes.axhline(-2.2, color="0.5", lw=0.8, ls=":")
     axes.axhline(-2.8, color="0.5", lw=0.8, ls=":")
     axes.set_xlabel("load current (uA)")
@@ -129,21 +129,44 @@ def plot_regulation(data, img, run, points):
 def plot_ripple(data, img, run, points):
     rows = read_csv(data / "ripple.csv")
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    for corner in CORNERS:
-        mine = [row for row in rows if row["corner"] == corner and row["mode"] == "series"]
-        axes.plot([float(row["iload_ua"]) for row in mine], [float(row["ripple_mv"]) for row in mine],
-                  color=COLOURS[corner], lw=1.0, label=f"{corner} model")
-        low = {load: value for c, load, value in points.get("series_min", []) if c == corner}
-        high = {load: value for c, load, value in points.get("series_max", []) if c == corner}
-        for load in low:
-            if load in high:
-                axes.plot(load, (high[load] - low[load]) * 1e3, "o", color=COLOURS[corner], ms=4)
-    axes.plot([], [], "o", color="0.3", ms=4, label="transistors, peak to peak")
+    for mode, style, low_row, high_row in (("series", "-", "series_min", "series_max"),
+                                           ("parallel", "--", "parallel_min", "parallel_max")):
+        for corner in CORNERS:
+            mine = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
+            axes.plot([float(row["iload_ua"]) for row in mine], [float(row["ripple_mv"]) for row in mine],
+                      color=COLOURS[corner], lw=1.0, ls=style, label=f"{corner} {mode}, model")
+            low = {load: value for c, load, value in points.get(low_row, []) if c == corner}
+            high = {load: value for c, load, value in points.get(high_row, []) if c == corner}
+            for load in low:
+                if load in high:
+                    axes.plot(load, (high[load] - low[load]) * 1e3, "o" if mode == "series" else "s",
+                              color=COLOURS[corner], ms=4)
+    axes.plot([], [], "o", color="0.3", ms=4, label="transistors, series, from READY on")
+    axes.plot([], [], "s", color="0.3", ms=4, label="transistors, parallel, from READY on")
     axes.set_xlabel("load current (uA)")
     axes.set_ylabel("ripple, peak to peak (mV)")
-    axes.set_title("Series (deep) mode: ripple against load")
+    axes.set_title("Ripple against load, both modes")
+    axes.legend(fontsize=6, ncol=3)
+    finish(figure, axes, img / "ripple.png", run, "model: model/records.py; points: sign-off run")
+
+
+def plot_wake_vdda(data, img, run, points):
+    rows = read_csv(data / "wake_vdda.csv")
+    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        mine = [row for row in rows if row["corner"] == corner]
+        axes.plot([float(row["vdda_v"]) for row in mine], [float(row["wake_us"]) for row in mine],
+                  color=COLOURS[corner], lw=1.0, label=f"{corner} model")
+        for c, _, value in points.get("wake", []):
+            if c == corner:
+                axes.plot(supply[corner], value, "o", color=COLOURS[corner], ms=4)
+    axes.plot([], [], "o", color="0.3", ms=4, label="transistors, at the corner's VDDA")
+    axes.set_xlabel("VDDA (V)")
+    axes.set_ylabel("wake-up (us)")
+    axes.set_title("Wake-up in deep mode against VDDA, 10 uA")
     axes.legend(fontsize=7)
-    finish(figure, axes, img / "series_ripple.png", run, "model: model/records.py; points: sign-off run")
+    finish(figure, axes, img / "wake_vdda.png", run, "model: model/records.py; points: sign-off run")
 
 
 def plot_sequence(img, run):
@@ -182,6 +205,7 @@ def main():
     plot_wake(spec, img, run)
     plot_regulation(data, img, run, points)
     plot_ripple(data, img, run, points)
+    plot_wake_vdda(data, img, run, points)
     plot_sequence(img, run)
 
 

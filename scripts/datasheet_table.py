@@ -3,7 +3,7 @@
 
 usage: datasheet_table.py SPEC_DIR "RUN"
 
-Reads SPEC_DIR/values.csv and prints a Markdown table. Typical is the tt value, or the mean of tt's values (the middle of a band).
+Reads SPEC_DIR/values.csv and prints a Markdown table. Typical is the tt value, or the mean of tt's values (the middle of a band), or their worst for a worst-case figure.
 """
 
 import csv
@@ -71,7 +71,12 @@ def main():
             fail(f"no value for {label} ({', '.join(rows)})")
         everything = [value for _, value in found]
         typical = [value for place, value in found if place.split()[0] == "tt"]
-        typ = sum(typical) / len(typical) if typical else float("nan")
+        if not typical:
+            typ = float("nan")
+        elif condition.startswith("worst"):
+            typ = max(typical)
+        else:
+            typ = sum(typical) / len(typical)
         print(f"| {label} | {condition} | {number(min(everything))} | {number(typ)} | {number(max(everything))} "
               f"| {unit} | {source} |")
 

@@ -10,7 +10,8 @@ enable, mode change, discharge and READY. It runs from VDDA 3.0 to 3.6 V over -4
 Sub-pump A wakes alone through the closed parallel switch until VNEG passes the wake trip (-2.13 V), where the
 level shifters have swing at every corner. Sub-pump B then joins, in series for the deep level or in parallel for
 the shallow one. While the reference is missing the sequencer waits in the wake with the pump stopped, and READY
-falls as soon as the reference goes.
+falls as soon as the reference goes. `docs/datasheet.md` is the integrator's guide, with the electrical
+characteristics over the corners and the main curves.
 
 ```
  CLK EN DEEP (1.8 V)                                   READY
@@ -128,8 +129,8 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | parallel_max | at least -2.8, at most -2.2 | V | -2.536, -2.48 | -2.445 (ff_hot iload=100u) | 0.245 | met on the schematic |
 | wake | at most 10 | us | 4.45 | 4.5518 (ss_cold iload=10u) | 5.448 | met on the schematic |
 | pdown | at most 2 | us | 0.4062 | 0.45796 (ff_hot) | 1.542 | met on the schematic |
-| soa_fwd_sequence | at most 0.3 | V | 0.7856 | 0.8809 (ss_cold) | -0.5809 | missed on the schematic |
-| soa_gox_sequence | at most 5.5 | V | 5.405 | 5.4049 (tt) | 0.0951 | met on the schematic |
+| soa_fwd_sequence | at most 0.3 | V | 0.7872 | 0.8809 (ss_cold) | -0.5809 | missed on the schematic |
+| soa_gox_sequence | at most 5.5 | V | 5.465 | 5.4648 (tt) | 0.0352 | met on the schematic |
 | soa_fwd_wake | at most 0.3 | V | 0.7002 | 0.8028 (ss_cold iload=10u) | -0.5028 | missed on the schematic |
 | soa_gox_wake | at most 5.5 | V | 4.864 | 4.8643 (tt iload=10u) | 0.6357 | met on the schematic |
 | soa_fwd_series | at most 0.3 | V | 0.7002 | 0.8083 (ss_cold iload=10u) | -0.5083 | missed on the schematic |
@@ -146,21 +147,21 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | series_mc_max | at least -5.25, at most -4.75 | V | -4.973, -4.964, -4.971, -4.947, -4.963, -4.94, -4.972, -4.968 | -4.9396 (tt iload=10u sample 6) | 0.1896 | met on the schematic |
 | parallel_mc_min | at least -2.8, at most -2.2 | V | -2.694, -2.733, -2.691, -2.709, -2.682, -2.719, -2.722, -2.735, -2.696, -2.711, -2.699, -2.69, -2.694, -2.701, -2.698, -2.699 | -2.7347 (tt iload=10u sample 8) | 0.0653 | met on the schematic |
 | parallel_mc_max | at least -2.8, at most -2.2 | V | -2.509, -2.545, -2.511, -2.509, -2.501, -2.536, -2.5, -2.512, -2.463, -2.484, -2.467, -2.47, -2.46, -2.469, -2.483, -2.456 | -2.5453 (tt iload=10u sample 2) | 0.2547 | met on the schematic |
-| model_wake | at most 15 | % | - |  () | - | not measured |
-| seq_bench | at least 0, at most 0 |  | - |  () | - | not measured |
-| seq_reset | at least 0, at most 0 |  | - |  () | - | not measured |
-| flow_route | at least 0, at most 0 |  | - |  () | - | not measured |
-| flow_setup_slow | at least 0 | ns | - |  () | - | not measured |
-| flow_hold_slow | at least 0 | ns | - |  () | - | not measured |
-| flow_setup_fast | at least 0 | ns | - |  () | - | not measured |
-| flow_hold_fast | at least 0 | ns | - |  () | - | not measured |
-| flow_derate | at least 5 | % | - |  () | - | not measured |
+| model_wake | at most 15 | % | 6.986 | 7.9601 (ss_cold) | 7.04 | met on the schematic |
+| seq_bench | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
+| seq_reset | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
+| flow_route | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
+| flow_setup_slow | at least 0 | ns | 36.35 | 36.348 (tt) | 36.35 | met |
+| flow_hold_slow | at least 0 | ns | 0.8553 | 0.8553 (tt) | 0.8553 | met |
+| flow_setup_fast | at least 0 | ns | 38.66 | 38.662 (tt) | 38.66 | met |
+| flow_hold_fast | at least 0 | ns | 0.1059 | 0.1059 (tt) | 0.1059 | met |
+| flow_derate | at least 5 | % | 5 | 5 (tt) | 0 | met |
 | parallel_150u_min | at least -2.8, at most -2.2 | V | -2.677 | -2.6961 (ss_cold iload=150u) | 0.1039 | met on the schematic (stretch) |
 | parallel_150u_max | at least -2.8, at most -2.2 | V | -2.429 | -2.4291 (tt iload=150u) | 0.2291 | met on the schematic (stretch) |
 | wake_5us | at most 5 | us | 4.45 | 4.5518 (ss_cold iload=10u) | 0.4482 | met on the schematic (stretch) |
 | soa_fwd_wake_shallow | at most 0.3 | V | 0.6907, 0.6776 | 0.8157 (ss_cold iload=100u) | -0.5157 | missed on the schematic |
 | soa_gox_wake_shallow | at most 5.5 | V | 4.637, 4.569 | 4.7232 (ss_cold iload=10u) | 0.7768 | met on the schematic |
-| rewake | at most -1.5 | V | -2.794 | -2.7034 (ss_cold) | 1.203 | met on the schematic |
+| rewake | at most -1.5 | V | -2.788 | -2.7232 (ff_hot) | 1.223 | met on the schematic |
 | wake_shallow | at most 10 | us | 2.026, 6.1 | 7.5489 (ff_hot iload=100u) | 2.451 | met on the schematic |
 | series_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
 | parallel_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
@@ -175,8 +176,10 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | misuse_ready_drop | at most 300 | ns | 162.6 | 162.7 (ff_hot) | 137.3 | met on the schematic |
 | soa_fwd_misuse | at most 0.3 | V | 0.7468 | 0.829 (ss_cold) | -0.529 | missed on the schematic |
 | soa_gox_misuse | at most 5.5 | V | 5.323 | 5.3274 (ss_cold) | 0.1726 | met on the schematic |
+| model_series | at least -5.25, at most -4.75 | V | -5.014 | -5.0139 (tt) | 0.2361 | met on the schematic |
 
-Generated by `scripts/results_table.py` from the `.ci/run` of commit 39a667a on a clean clone with an empty HOME (2026-12-23, 40 min); its last line for negpump: SIGNOFF OPEN.
+Generated by `scripts/results_table.py` from the `.ci/run` of commit ae64a36 on a clean clone with an empty HOME
+(2026-12-24, 98 min); its last line for negpump: SIGNOFF OPEN. Its planted faults were both caught (faults: 2 of 2).
 
 The same run judged the drawn cells:
 

@@ -328,3 +328,14 @@ d_cosim's sim_args included, so Icarus could not open the image ("mismatched XSP
 5/0"), the pump never started, and the run went to its 10.3 us end at 18 min of CPU a corner. The run was stopped.
 The bench now copies the image into its run folder under a lowercase name, as signoff does for its own decks, and
 fails at once on that warning.
+
+## CI time after the model and the logic
+
+The clean-clone `.ci/run` of commit ae64a36 took 98 min on 8 cores, against 40 min for commit 39a667a. Its 60
+ngspice runs of the whole circuit averaged 10.4 min where the same benches had averaged 4.92 min (modechange 23.0
+against 10.1 min a run, sequence 27.3 to 28.1 min through d_cosim against 29.6 to 30.6 min with the kit cells), so
+this host ran each simulation about twice as slowly with eight beside it; alone, the wake at tt took 4.6 min and in
+the run 8.4 min. The model bench adds three runs of about 12 min and its fault three more; seqbench and the flow
+take under two minutes. The attempts on the time so far: `interp` dropped and the step chosen (first entry above),
+the sequencer through d_cosim in every bench but standby, and the divider sweep at 50 mV. The aim stays open
+(`ci_time`).

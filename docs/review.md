@@ -1,8 +1,8 @@
 # Review evidence
 
 Each finding of the design review (`doc/design_review.rst`) is shown by a bench row, a block bench or a test
-below. Unless a line names another run, a figure is from the `.ci/run` of commit 39a667a on a clean clone with an
-empty HOME (2026-12-23, 40 min): its `signoff run signoff/negpump.toml`, with the sub-pumps and mode switches from
+below. Unless a line names another run, a figure is from the `.ci/run` of commit ae64a36 on a clean clone with an
+empty HOME (2026-12-24, 98 min): its `signoff run signoff/negpump.toml`, with the sub-pumps and mode switches from
 their extracted layout and the other blocks from their schematics, at tt, ss_cold and ff_hot. Block-bench figures
 name their own `signoff sim` runs. "Open" means the finding's row is in `signoff/pending` with its reason.
 
@@ -17,8 +17,8 @@ name their own `signoff sim` runs. "Open" means the finding's row is in `signoff
 | R5 | Missing VREF lets the pump run away | `misuse` | VNEG never below -5.038 V; READY never high out of band; recovers once VREF arrives; READY drops 162.7 ns after VREF goes (limit 300) | met at every corner |
 | R6 | Wake from zero lifts nodes above VDDA | `wake`, `soa_gox_wake` | t_wake 4.45 us (tt), 4.55 us (ss_cold), 4.45 us (ff_hot), stretch `wake_5us` met; gox_max_v at most 4.86 V | met; forward bias open as R1 |
 | R7 | Mode switches too resistive for fixed wells | `signoff/modesw.toml` (extracted), `soa_fwd_parallel`, `soa_fwd_series` | S_par 54 to 75 Ohm, S_ser 56 to 76 Ohm (limit 200) | Ron met (SIGNOFF PASS); forward bias open as R1 |
-| R8 | Off-switch gate-to-drain oxide | `soa_gox_*` | worst 5.405 V (sequence, tt); every gox row met, the least margin 0.095 V | met at every corner |
-| R9 | CI misses its 30-minute aim | run times printed by `.ci/run` | 40 min on 8 cores; 60 runs, mean 4.92 min; sequence 29.6 to 30.6 min a run | open (`ci_time`) |
+| R8 | Off-switch gate-to-drain oxide | `soa_gox_*` | worst 5.465 V (sequence, tt, a gate of sub-pump A 0.12 us after the change to shallow mode); every gox row met, the least margin 0.035 V | met at every corner |
+| R9 | CI misses its 30-minute aim | run times printed by `.ci/run` | 98 min on 8 cores; 60 ngspice runs, mean 10.4 min, sequence 27.3 to 28.1 min a run through d_cosim; the same benches took a mean of 4.92 min in the run of commit 39a667a (40 min in all) | open (`ci_time`) |
 
 ## Second review (cases 1 to 5)
 
@@ -27,7 +27,7 @@ name their own `signoff sim` runs. "Open" means the finding's row is in `signoff
 | 1 | Sequencer cannot discharge or reach standby without clock edges | `pdown` (CLK stops with EN), `standby` (supplies ramp with EN and CLK low) | t_off 0.35 to 0.46 us; standby 0.005 uA (tt), 0.097 uA (ss_cold), 0.029 uA (ff_hot), limit 1 uA | met |
 | 2 | READY decided by a stale comparator output | `sequence` (band checked while READY is high), `function` | steps_ok 5 of 5 at tt, ss_cold and ff_hot | met |
 | 3 | Shallow wake forward-biases S_gnd | `wake_shallow` at 10 and 100 uA | wake 2.03 / 2.08 / 2.70 us at 10 uA and 6.10 / 6.03 / 7.55 us at 100 uA (tt / ss_cold / ff_hot); fwd_max_v 0.58 to 0.82 V, worst in a pump well, not at S_gnd | wake met; forward bias open as R1 |
-| 4 | Discharge switch stays on at VNEG = 0 | `rewake` (second wake in `sequence`) | -2.794 V (tt), -2.703 V (ss_cold), -2.886 V (ff_hot), limit -1.5 V | met |
+| 4 | Discharge switch stays on at VNEG = 0 | `rewake` (second wake in `sequence`) | -2.788 V (tt), -2.818 V (ss_cold), -2.723 V (ff_hot), limit -1.5 V | met |
 | 5 | Lift overshoots the shallow band | `sequence` step 3, `modechange` | shallow band held from READY on (steps_ok 5 of 5) | met |
 
 ## Changes after review (C1 to C3)
@@ -45,11 +45,11 @@ name their own `signoff sim` runs. "Open" means the finding's row is in `signoff
 | D1 | Boost lines below VSS | `benches/blocks/subpump.sp` in `signoff run signoff/subpump.toml` (same CI run) | ba1_min_v -0.034 / -0.112 / -0.119 V, ba2_min_v -0.079 / -0.093 / -0.090 V (ff_hot / ss_cold / tt), limit 0.3 V below VSS; subpump_iout 138.1 to 141.1 uA | met |
 | D2 | Gate and well nodes of the pump switches forward-biased | sub-pump bench; `soa_fwd_*` | 0.29 to 0.33 V after the first cycles (block bench, `docs/failures.md`, six attempts); 0.62 to 0.82 V in the first cycles from rest | open: see R1 |
 | D3 | Oxide in the regulation and power-down benches | `soa_gox_series`, `soa_gox_pdown`, `modechange_*`, `soa_gox_modechange` | gox at most 5.06 V (series), 5.24 V (pdown), 5.37 V (modechange); modechange band -5.051 to -4.873 V, READY never out of band | met; `soa_fwd_modechange` open |
-| D4 | Oxide at the fast corner | `soa_gox_wake`, `soa_gox_wake_shallow`, `soa_gox_sequence` at ff_hot | 4.86, 4.53 and 5.30 V at ff_hot (VDDA 3.6 V) | met |
+| D4 | Oxide at the fast corner | `soa_gox_wake`, `soa_gox_wake_shallow`, `soa_gox_sequence` at ff_hot | 4.86, 4.53 and 5.28 V at ff_hot (VDDA 3.6 V) | met |
 | D5 | Standby read the power-up charge; power-up forward bias | `standby`, `soa_fwd_standby` | 0.005 / 0.097 / 0.029 uA over 35 to 40 us (tt / ss_cold / ff_hot); power-up forward bias 0.43 to 0.74 V | current met; forward bias open |
 | D6 | Level shifter swing, the join of B and the shallow wake | nls block bench (`signoff sim crossings/negpump_crossings.toml nls --at vneg=...`, commit a8c2d0c); `wake_shallow` | flips at -1.2 V at tt (5.5 to 15 ns), ss_cold (13 to 25 ns) and ff_hot (3.3 to 10 ns); no flip between -1.5 and -2.0 V at ss_cold; shallow wake at 100 uA 6.10 / 6.03 / 7.55 us | shallow wake met; wake trip at -2.13 V and `nls_band` open |
 | D7 | Missing reference | `misuse` | see R5 | met |
-| D8 | Simulation time | run times printed by `.ci/run`; side-by-side runs in `docs/failures.md` | 40 min against an aim of 30 (33 min before, with fewer configurations and benches) | open (`ci_time`) |
+| D8 | Simulation time | run times printed by `.ci/run`; side-by-side runs in `docs/failures.md` | 98 min against an aim of 30 (40 min in the run of commit 39a667a, 33 min before that, with fewer benches) | open (`ci_time`) |
 
 ## Review of the repairs (V1 to V5)
 
