@@ -88,15 +88,21 @@ The timing below is the model's run of the sequence bench's stimulus: EN at 0.2 
 
 ### Wake-up
 
+The model (dashed) wakes 3.6 to 8.0 % sooner than the transistors (solid); the row model_wake allows 15 %. The
+model's wake against VDDA uses each corner's block parameters with the plate swing scaled to VDDA.
+
 ![Wake-up at the three corners](img/wake.png)
 
 ![Wake-up against VDDA](img/wake_vdda.png)
 
 ### Regulation
 
-In shallow mode each sub-pump's half-cycle is gated on its own, so each packet is about 60 mV on 100 pF and the
-two sub-pumps' packets interleave. The regulated level falls with load by the pump's output resistance only until
-the comparator stops gating, so it holds its band to 150 uA at every corner.
+The comparator gates the clock, so the regulated level is set by the trip and the ripple rather than by the
+pump's output resistance, until the load takes all that the pump can give. In shallow mode each sub-pump's
+half-cycle is gated on its own and the two sub-pumps' packets interleave. The transistors hold the shallow band
+to 150 uA at every corner. In the plots below the lines are the model, with each corner's block parameters, and
+the points are the transistors' extremes from READY on, which include the first settling after READY; the
+model's shallow-mode ripple is lower than the transistors' excursion (70 mV against 184 mV at 10 uA and tt).
 
 ![Parallel load regulation](img/parallel_regulation.png)
 
@@ -145,8 +151,8 @@ any run. `meas/soa.py` reads every device terminal of each whole-circuit run ove
 | Last stage capacitor (sub-pump B, plate to node) | 7.92 V | series mode, 10 uA, 7.92 V at ff_hot, 7.12 V at ss_cold, 7.53 V at tt | the `.ci/run` of commit ae64a36 on a clean clone with an empty HOME (2026-12-24) |
 
 The oxide figure is met in every run. The forward-bias figure is not: see "What is not met". The deep n-wells sit
-at VDDA and the p-wells at most 5.25 V below ground, so the deep n-well to p-well junction is reversed by at most
-8.9 V. The last stage's cap_mim_m3_1 holds the figure above; the kit's model files on this machine give no voltage
+at VDDA and the p-wells at most 5.25 V below ground, so by that bound the deep n-well to p-well junction is
+reversed by at most 8.9 V. The last stage's cap_mim_m3_1 holds the figure above; the kit's model files on this machine give no voltage
 rating for it, so check it against the foundry's rating of the MIM capacitor before you rely on it.
 
 ## Area
@@ -171,9 +177,10 @@ The drawn core, both sub-pumps (one cell, `subpump`, placed twice) and the mode 
 
 `model/negpump.sv` has the macro's ports, with VDDA and VREF as `real` inputs, VNEG as a `real` output and the
 load current as a further `real` input, ILOAD (A, into VNEG); VCCD and VSS are not ports of the model. Its logic
-is the sequencer's RTL, so you must compile `rtl/seq.sv` with it. Its defaults are the tt figures; take another corner's from `docs/data/model_params.csv`.
-It runs in Icarus Verilog with `-g2012`. It reproduces the wake-up, the regulated levels and ripple, the mode
-changes and the power-down; it has no junctions, oxide or supply current.
+is the sequencer's RTL, so you must compile `rtl/seq.sv` with it. Its defaults are the tt figures; take another
+corner's from `docs/data/model_params.csv`. It runs in Icarus Verilog with `-g2012`. It gives the wake-up within
+8 % of the transistors, the regulated levels, the mode changes and the power-down; its shallow-mode ripple is lower
+than the transistors', and it has no junctions, oxide or supply current.
 
 ## What is not met
 
@@ -181,11 +188,10 @@ The following are not met, and each stands as an open row in `signoff/pending` w
 
 - Junction forward bias. The specification allows no junction to forward-bias beyond 0.3 V in any run. The
   p-wells of the pump switches follow their lower terminal through cross-coupled well switches, which hold every
-  junction to 0.29 to 0.33 V once a sub-pump is running, but in a sub-pump's first cycles from rest (at the wake,
+  junction to 0.29 to 0.33 V once a sub-pump is running (sub-pump block bench, `docs/failures.md`), but in a sub-pump's first cycles from rest (at the wake,
   and when sub-pump B joins) a p-well rises 0.6 to 0.8 V above its source, and at power-up and power-down a well
   or the parallel drive's hold diode reaches 0.4 to 0.9 V (worst at ss_cold). Six attempts are recorded in
-  `docs/failures.md`. The charge involved is that of a few cycles, but you should treat the macro as not meeting
-  this row.
+  `docs/failures.md`. Treat the macro as not meeting this row.
 - Level-shifter band. The negative level shifters do not flip between -1.5 and -2.0 V at ss_cold, so the wake trip,
   where sub-pump B joins, sits at -2.13 V rather than near -1.5 V. Every wake time is met with it.
 - The sub-pump's own sign-off (`signoff/subpump.toml`) stays open although its row is met at every corner, because
