@@ -339,3 +339,20 @@ the run 8.4 min. The model bench adds three runs of about 12 min and its fault t
 take under two minutes. The attempts on the time so far: `interp` dropped and the step chosen (first entry above),
 the sequencer through d_cosim in every bench but standby, and the divider sweep at 50 mV. The aim stays open
 (`ci_time`).
+
+A fourth attempt, on the solver's tolerances: the wake bench's run folder at tt (`signoff sim signoff/negpump.toml
+wake --corner tt --samples 0`, commit 3b73790's tree) was rerun by hand five times side by side with signoff's
+start-up file, each with one change to `.options`, and its post script read each raw file:
+
+| options added | time | t_wake_us | fwd_max_v | gox_max_v, where |
+|---|---|---|---|---|
+| none | 212 s | 4.4504 | 0.7002 | 4.8643, the series shifter's xn7 |
+| reltol=2e-3 | 155 s | 4.4502 | 0.6963 | 4.8500, the series shifter's xn3 |
+| reltol=3e-3 | 137 s | 4.4502 | 0.6965 | 7.5305, the clock generator's xg2.xn2 at 2.366 us |
+| abstol=1e-11 vntol=1e-5 chgtol=1e-13 | 137 s | 4.4501 | 0.7023 | 4.8568, the clock generator's xg2.xn2 at 2.366 us |
+| method=gear | 288 s | 4.4508 | not read | not read |
+
+The looser tolerances save a quarter to a third of the time, which would not bring `.ci/run` to 30 min, and two of
+them put a spurious oxide peak on one clock-generator gate at one instant, 7.5 V at reltol 3e-3, where the
+sequence bench's worst oxide is 5.465 V against a 5.5 V limit. The benches keep ngspice's default tolerances. The
+same wake run took 2.9 min alone on this host against 4.6 min on the host of the ae64a36 run.
