@@ -356,3 +356,13 @@ The looser tolerances save a quarter to a third of the time, which would not bri
 them put a spurious oxide peak on one clock-generator gate at one instant, 7.5 V at reltol 3e-3, where the
 sequence bench's worst oxide is 5.465 V against a 5.5 V limit. The benches keep ngspice's default tolerances. The
 same wake run took 2.9 min alone on this host against 4.6 min on the host of the ae64a36 run.
+
+The clean-clone `.ci/run` of commit 0e56fc8, on a faster host, took 39 min. Its 60 ngspice runs averaged 3.90 min
+(parallel 25 runs of 3.0 min, series 11 of 3.8, sequence and modechange 3 of about 10), 234 min of simulation in
+all, which on 8 cores is 29 min before the model bench's three runs of 4 min, the planted faults (280 s, the model bench
+again at each corner) and the drawn cells' runs. signoff kept the eight cores busy to within about 3 min of that
+bound, so the time is set by the amount of simulation, not by how it is spread. Bringing it under 30 min would take
+a quarter off every run, or fewer corners, loads and samples, which the limits fix. The step gave under a tenth.
+reltol 2e-3 gave a quarter on the one wake run above, but 3e-3 already put a spurious 7.5 V peak on a gate where
+the sequence bench's oxide margin is 0.035 V, so the benches keep the default tolerances. The aim stays open with
+39 min as its best figure.
