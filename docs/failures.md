@@ -364,5 +364,6 @@ again at each corner) and the drawn cells' runs. signoff kept the eight cores bu
 bound, so the time is set by the amount of simulation, not by how it is spread. Bringing it under 30 min would take
 a quarter off every run, or fewer corners, loads and samples, which the limits fix. The step gave under a tenth.
 reltol 2e-3 gave a quarter on the one wake run above, but 3e-3 already put a spurious 7.5 V peak on a gate where
-the sequence bench's oxide margin is 0.035 V, so the benches keep the default tolerances. The aim stays open with
-39 min as its best figure.
+the sequence bench's oxide margin is 0.035 V, so the benches keep the default tolerances. The clean-clone `.ci/run`
+of commit 4188927, which changed only documents, took 35 min on the same host (mean 3.61 min a run, 216 min of
+simulation, faults 207 s), with the same results table. The aim stays open with 35 min as its best figure.

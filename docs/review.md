@@ -18,7 +18,7 @@ name their own `signoff sim` runs. "Open" means the finding's row is in `signoff
 | R6 | Wake from zero lifts nodes above VDDA | `wake`, `soa_gox_wake` | t_wake 4.45 us (tt), 4.55 us (ss_cold), 4.45 us (ff_hot), stretch `wake_5us` met; gox_max_v at most 4.86 V | met; forward bias open as R1 |
 | R7 | Mode switches too resistive for fixed wells | `signoff/modesw.toml` (extracted), `soa_fwd_parallel`, `soa_fwd_series` | S_par 54 to 75 Ohm, S_ser 56 to 76 Ohm (limit 200) | Ron met (SIGNOFF PASS); forward bias open as R1 |
 | R8 | Off-switch gate-to-drain oxide | `soa_gox_*` | worst 5.465 V (sequence, tt, a gate of sub-pump A 0.12 us after the change to shallow mode); every gox row met, the least margin 0.035 V | met at every corner |
-| R9 | CI misses its 30-minute aim | run times printed by `.ci/run` | 39 min on 8 cores; 60 ngspice runs, mean 3.90 min, sequence 10.2 to 10.4 min a run through d_cosim, 234 min of simulation in all; the run of commit ae64a36 took 98 min on a slower host | open (`ci_time`) |
+| R9 | CI misses its 30-minute aim | run times printed by `.ci/run` | 39 min on 8 cores; 60 ngspice runs, mean 3.90 min, sequence 10.2 to 10.4 min a run through d_cosim, 234 min of simulation in all; 35 min (mean 3.61 min) in the run of commit 4188927, which changed only documents; the run of commit ae64a36 took 98 min on a slower host | open (`ci_time`) |
 
 ## Second review (cases 1 to 5)
 
@@ -49,7 +49,7 @@ name their own `signoff sim` runs. "Open" means the finding's row is in `signoff
 | D5 | Standby read the power-up charge; power-up forward bias | `standby`, `soa_fwd_standby` | 0.005 / 0.097 / 0.029 uA over 35 to 40 us (tt / ss_cold / ff_hot); power-up forward bias 0.43 to 0.74 V | current met; forward bias open |
 | D6 | Level shifter swing, the join of B and the shallow wake | nls block bench (`signoff sim crossings/negpump_crossings.toml nls --at vneg=...`, commit a8c2d0c); `wake_shallow` | flips at -1.2 V at tt (5.5 to 15 ns), ss_cold (13 to 25 ns) and ff_hot (3.3 to 10 ns); no flip between -1.5 and -2.0 V at ss_cold; shallow wake at 100 uA 6.10 / 6.03 / 7.55 us | shallow wake met; wake trip at -2.13 V and `nls_band` open |
 | D7 | Missing reference | `misuse` | see R5 | met |
-| D8 | Simulation time | run times printed by `.ci/run`; side-by-side runs in `docs/failures.md` | 39 min against an aim of 30 (98 min in the run of commit ae64a36 on a slower host, 40 min in the run of commit 39a667a) | open (`ci_time`) |
+| D8 | Simulation time | run times printed by `.ci/run`; side-by-side runs in `docs/failures.md` | 35 min against an aim of 30 in the run of commit 4188927 (39 min in that of commit 0e56fc8, 98 min in the run of commit ae64a36 on a slower host, 40 min in the run of commit 39a667a) | open (`ci_time`) |
 
 ## Review of the repairs (V1 to V5)
 
