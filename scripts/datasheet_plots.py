@@ -152,7 +152,9 @@ def plot_ripple(data, img, run, points):
 
 def plot_wake_vdda(data, img, run, points):
     rows = read_csv(data / "wake_vdda.csv")
-    supply = {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}
+    supply = {row["corner"]: float(row["vdda"]) for row in read_csv(data / "model_params.csv")}
+    if set(CORNERS) - set(supply):
+        fail(f"model_params.csv has no VDDA for {', '.join(sorted(set(CORNERS) - set(supply)))}")
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
         mine = [row for row in rows if row["corner"] == corner]

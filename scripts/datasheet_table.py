@@ -3,7 +3,8 @@
 
 usage: datasheet_table.py SPEC_DIR "RUN"
 
-Reads SPEC_DIR/values.csv and prints a Markdown table. Typical is the tt value, or the mean of tt's values (the middle of a band), or their worst for a worst-case figure.
+Reads SPEC_DIR/values.csv and prints a Markdown table. Typical is the tt value, the mean of tt's values (the middle
+of a band), or their highest where the item is a worst case.
 """
 
 import csv
@@ -12,33 +13,35 @@ from pathlib import Path
 
 CORE = "transistors, extracted core"
 
-# parameter, condition, unit, rows for min, typical and max, filter on the where-field, source
+# parameter, condition, unit, rows for min, typical and max, filter on the where-field, source, typical at tt
+MEAN, HIGHEST = "mean", "highest"
 ITEMS = [
-    ("Deep level (VNEG)", "series, 10 uA, ripple included", "V", ("series_min", "series_max"), "", CORE),
-    ("Shallow level (VNEG)", "parallel, 10 uA", "V", ("parallel_min", "parallel_max"), "iload=10u", CORE),
-    ("Shallow level (VNEG)", "parallel, 100 uA", "V", ("parallel_min", "parallel_max"), "iload=100u", CORE),
-    ("Shallow level (VNEG)", "parallel, 150 uA (stretch)", "V", ("parallel_150u_min", "parallel_150u_max"), "", CORE),
-    ("Deep level, mismatch", "series, 10 uA, 8 samples at tt", "V", ("series_mc_min", "series_mc_max"), "", CORE),
+    ("Deep level (VNEG)", "series, 10 uA, ripple included", "V", ("series_min", "series_max"), "", CORE, MEAN),
+    ("Shallow level (VNEG)", "parallel, 10 uA", "V", ("parallel_min", "parallel_max"), "iload=10u", CORE, MEAN),
+    ("Shallow level (VNEG)", "parallel, 100 uA", "V", ("parallel_min", "parallel_max"), "iload=100u", CORE, MEAN),
+    ("Shallow level (VNEG)", "parallel, 150 uA (stretch)", "V", ("parallel_150u_min", "parallel_150u_max"), "", CORE,
+     MEAN),
+    ("Deep level, mismatch", "series, 10 uA, 8 samples at tt", "V", ("series_mc_min", "series_mc_max"), "", CORE, MEAN),
     ("Shallow level, mismatch", "parallel, 10 and 100 uA, 8 samples at tt", "V",
-     ("parallel_mc_min", "parallel_mc_max"), "", CORE),
+     ("parallel_mc_min", "parallel_mc_max"), "", CORE, MEAN),
     ("Deep level after mode changes", "deep, shallow, deep, EN pulse", "V", ("modechange_min", "modechange_max"), "",
-     CORE),
-    ("Wake-up, deep", "EN to within 5 % of -5.0 V, 10 uA", "us", ("wake",), "", CORE),
-    ("Wake-up, shallow", "EN to within 5 % of -2.5 V, 10 uA", "us", ("wake_shallow",), "iload=10u", CORE),
-    ("Wake-up, shallow", "EN to within 5 % of -2.5 V, 100 uA", "us", ("wake_shallow",), "iload=100u", CORE),
-    ("Power-down", "EN low to within 100 mV of ground, no load", "us", ("pdown",), "", CORE),
-    ("Second wake", "lowest VNEG 2.8 us after EN returns", "V", ("rewake",), "", CORE),
-    ("Supply current", "parallel, 100 uA, VDDA + VCCD + VREF", "mA", ("idd_parallel",), "", CORE),
-    ("Standby current", "EN and CLK low, all supplies", "uA", ("standby",), "", CORE),
-    ("READY fall", "after the reference is lost", "ns", ("misuse_ready_drop",), "", CORE),
+     CORE, MEAN),
+    ("Wake-up, deep", "EN to within 5 % of -5.0 V, 10 uA", "us", ("wake",), "", CORE, MEAN),
+    ("Wake-up, shallow", "EN to within 5 % of -2.5 V, 10 uA", "us", ("wake_shallow",), "iload=10u", CORE, MEAN),
+    ("Wake-up, shallow", "EN to within 5 % of -2.5 V, 100 uA", "us", ("wake_shallow",), "iload=100u", CORE, MEAN),
+    ("Power-down", "EN low to within 100 mV of ground, no load", "us", ("pdown",), "", CORE, MEAN),
+    ("Second wake", "lowest VNEG 2.8 us after EN returns", "V", ("rewake",), "", CORE, MEAN),
+    ("Supply current", "parallel, 100 uA, VDDA + VCCD + VREF", "mA", ("idd_parallel",), "", CORE, MEAN),
+    ("Standby current", "EN and CLK low, all supplies", "uA", ("standby",), "", CORE, MEAN),
+    ("READY fall", "after the reference is lost", "ns", ("misuse_ready_drop",), "", CORE, MEAN),
     ("Junction forward bias", "worst of every run", "V", tuple(f"soa_fwd_{bench}" for bench in (
         "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse")), "",
-     CORE),
+     CORE, HIGHEST),
     ("Gate-oxide voltage", "worst of every run", "V", tuple(f"soa_gox_{bench}" for bench in (
         "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse")), "",
-     CORE),
-    ("Model against transistors", "wake-up, absolute error", "%", ("model_wake",), "", "model"),
-    ("Model deep level", "series, 10 uA, mean", "V", ("model_series",), "", "model"),
+     CORE, HIGHEST),
+    ("Model against transistors", "wake-up, absolute error", "%", ("model_wake",), "", "model", MEAN),
+    ("Model deep level", "series, 10 uA, mean", "V", ("model_series",), "", "model", MEAN),
 ]
 
 
@@ -64,7 +67,7 @@ def main():
     print()
     print("| Parameter | Condition | Min | Typical | Max | Unit | From |")
     print("|---|---|---|---|---|---|---|")
-    for label, condition, unit, rows, where, source in ITEMS:
+    for label, condition, unit, rows, where, source, rule in ITEMS:
         found = [(row["where"], float(row["value"])) for row in values
                  if row["row"] in rows and where in row["where"]]
         if not found:
@@ -73,7 +76,7 @@ def main():
         typical = [value for place, value in found if place.split()[0] == "tt"]
         if not typical:
             typ = float("nan")
-        elif condition.startswith("worst"):
+        elif rule == HIGHEST:
             typ = max(typical)
         else:
             typ = sum(typical) / len(typical)

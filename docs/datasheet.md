@@ -89,7 +89,11 @@ The timing below is the model's run of the sequence bench's stimulus: EN at 0.2 
 ### Wake-up
 
 The model (dashed) wakes 3.6 to 8.0 % sooner than the transistors (solid); the row model_wake allows 15 %. The
-model's wake against VDDA uses each corner's block parameters with the plate swing scaled to VDDA.
+model's wake against VDDA uses each corner's block parameters with the plate swing scaled to VDDA. Each corner's
+transistor point sits at its own VDDA (3.0 V at ss_cold, 3.3 V at tt, 3.6 V at ff_hot), and only there is the model
+checked. At one VDDA the model puts ss_cold first and ff_hot last, because its ss_cold sub-pumps have the larger
+stage capacitance and the smaller parasitic ratio (sub-pump A: 3.48 against 2.99 pF, 0.050 against 0.112), in
+`docs/data/model_params.csv`. The transistors were not run away from their corner's VDDA.
 
 ![Wake-up at the three corners](img/wake.png)
 
