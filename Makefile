@@ -12,7 +12,7 @@ CELLS := $(filter-out cells/negpump.sp,$(wildcard cells/*.sp))
 BENCH ?= sequence
 CORNER ?= tt
 
-.PHONY: all test sim layout layout-png crossings seq-extracted model-params model-records datasheet clean
+.PHONY: all test sim stage-study layout layout-png crossings seq-extracted model-params model-records datasheet clean
 
 all: build/seq.sp build/saves/negpump.save build/seq_cosim.vvp build/saves/negpump_cosim.save layout
 
@@ -76,6 +76,10 @@ test: all
 
 sim: all
 	signoff sim signoff/negpump.toml $(BENCH) --corner $(CORNER)
+
+# well schemes of one pump stage, at tt, ss_cold and ff_hot
+stage-study:
+	$(PYTHON) benches/stage/study.py --schemes s0 s1 s2 s3 s1soft s3soft
 
 # block benches at the crossings of the specification's ranges, the whole circuit at the other corners of the box
 CROSS := crossings/negpump_crossings.toml

@@ -287,3 +287,87 @@ Two more findings
      - medium
      - Windows of at least four cycles, printed by the benches.
      - rows ``series_window``, ``parallel_window``
+
+Device ratings in every state (S1 to S10)
+-----------------------------------------
+
+A later reading of the drawn core against the ratings found ten cases. The one-stage well study and its figures
+are in ``docs/failures.md`` (Well schemes on a one-stage bench). None of the cases is closed yet. The last column
+names the rows and runs that show each one, and every row named there is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - S1
+     - Well dead zone. A well tie gated by the opposite terminal carries 1 uA only with 0.68 to 0.96 V across it,
+       so the junction clamps first, at 0.80 to 0.83 V, at every hand-over in which the falling node passes the
+       other terminal.
+     - high
+     - Open. Three schemes with a stiff well and no hand-over were run on the one-stage bench (s1, s2, s3). None
+       came under the present ties in steady pumping, because each samples the terminal after its plate has
+       fallen.
+     - ``soa_fwd_*`` rows; ``benches/stage/study.py``
+   * - S2
+     - Regulation overshoot. The comparator gates the clock, so every active cycle runs at full current and each
+       transfer moves a stage node 2.1 to 2.7 V, whatever the load.
+     - high
+     - Open, with S1. A well scheme must hold at that step.
+     - ``soa_fwd_series``, ``soa_fwd_parallel``; the study's steady window
+   * - S3
+     - First cycles from rest. Sub-pump A's output-stage well sits 0.68 V above its stage node before the first
+       boost, and the well cap to B1 pushes it 0.83 V above OUT.
+     - high
+     - Open. A plate swing ramped over 1 us cut the first cycles' oxide on the study bench but not the forward
+       bias.
+     - ``soa_fwd_wake``, ``soa_fwd_wake_shallow``; the study's first-cycles window
+   * - S4
+     - The join of sub-pump B. Every node of B moves down with its input, no tie sees a threshold, and the wells
+       follow through their junctions (0.60 to 0.80 V).
+     - high
+     - Open.
+     - ``soa_fwd_wake``, ``soa_fwd_series``; the study's common-mode step
+   * - S5
+     - Power-up. About 55 fF from each p-well to its deep n-well lifts the well 0.72 to 0.76 V above its input
+       as VDDA ramps.
+     - high
+     - Open.
+     - ``soa_fwd_standby``; the study's power-up window
+   * - S6
+     - Power-down order. The parallel switch closes before the series switch opens, so NA and NB drop together
+       and the series switch's p-well has no tie that conducts (0.82 V at ss_cold).
+     - high
+     - Open. A slower parallel gate and a third tie on the series switch's well, gated by its own gate, gave 0.15
+       to 0.19 V on the mode-switch bench; not built, since it changes the drawn ``modesw``.
+     - ``soa_fwd_pdown``
+   * - S7
+     - The parallel drive's hold diode (``xdis.xgp.xn5``) conducts 0.79 to 0.88 V when the lift ends in shallow
+       mode and par_on kicks its K node below VNEG.
+     - high
+     - Open.
+     - ``soa_fwd_sequence``
+   * - S8
+     - A stack node of the clock generator falls 0.43 to 0.48 V below VSS at 0.258 us in the sub-pump bench at
+       ss_cold.
+     - medium
+     - Open.
+     - the ``subpump`` bench of ``signoff/subpump.toml`` (its ``fwd_max_v``, printed, no row)
+   * - S9
+     - MIM capacitors beyond the kit's 0 to 5.0 V: up to 8.75 V on the cap from B's output-stage well to its
+       boost line, 7.53 V on B's last stage cap at tt; the discharge, divider, level-shifter and tank caps near
+       |VNEG|.
+     - high
+     - Open. ``meas/soa.py`` reads every MIM and each whole-circuit bench has a row at 5.0 V.
+     - ``mim_*`` rows
+   * - S10
+     - A start with VNEG already negative: 7.18 V of gate oxide in sub-pump A's output stage with VNEG pulled to
+       -4.5 V while EN rises; the study bench gives 6.4 to 7.0 V with OUT held at -5.5 V.
+     - high
+     - Open.
+     - ``precharged_*`` rows (bench ``precharged``: -5.5 V deep, -2.75 V shallow, EN back 0.2 us into a
+       discharge from -5.0 V)

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Safe operating area of a transient run: largest junction forward bias and largest gate-oxide voltage.
+"""Safe operating area of a transient run: junction forward bias, gate-oxide and MIM capacitor voltage.
 
-Every MOSFET and diode of the netlist is found by flattening its subcircuits down to the kit's devices; its
-terminal voltages are read from an ngspice binary raw file over the whole run.
+Every MOSFET, diode and MIM capacitor of the netlist is found by flattening its subcircuits down to the kit's
+devices; its terminal voltages are read from an ngspice binary raw file over the whole run.
   NMOS: forward bias is body - source and body - drain; PMOS: source - body and drain - body.
   Diode: anode - cathode. Gate oxide: |gate - source|, |gate - drain|, |gate - body| of every MOSFET.
+  MIM: |top - bottom| of every cap_mim_m3_1 and cap_mim_m3_2.
 
 As a signoff post script (no arguments) it reads $SIGNOFF_DIR/run.sp and $SIGNOFF_DIR/soa.raw, prints
-fwd_max_v and gox_max_v, and deletes the raw file. `soa.py saves CELL INSTANCE FILE...` writes the .save
+fwd_max_v, gox_max_v and mim_max_v, and deletes the raw file. `soa.py saves CELL INSTANCE FILE...` writes the .save
 lines that a deck needs for the inner nodes of INSTANCE of CELL.
 """
 import argparse
@@ -18,6 +19,7 @@ import sys
 import numpy as np
 
 GROUND = {"0", "gnd", "gnd!"}
+MIM = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 PASSIVE = ("sky130_fd_pr__cap_", "sky130_fd_pr__res_", "sky130_fd_pr__model__parasitic__cap")
 SKIPPED_INCLUDE = "/libs.tech/"
 
@@ -133,13 +135,15 @@ def device_kind(model):
         return "p"
     if "diode" in model:
         return "d"
+    if model in MIM:
+        return "c"
     if model.startswith(PASSIVE):
         return None
     raise SoaError(f"unknown device model {model}")
 
 
 def flatten(subcircuits, elements, prefix="", mapping=None, devices=None):
-    """Collects (name, kind, nodes) of every MOSFET and diode with ngspice's flat node names."""
+    """Collects (name, kind, nodes) of every MOSFET, diode and MIM with ngspice's flat node names."""
     mapping = mapping or {}
     devices = [] if devices is None else devices
 
@@ -171,7 +175,7 @@ def flatten(subcircuits, elements, prefix="", mapping=None, devices=None):
             continue
         if kind is None:
             continue
-        need = 2 if kind == "d" else 4
+        need = 2 if kind in "dc" else 4
         if len(nodes) < need:
             raise SoaError(f"{prefix}{words[0]}: {model} needs {need} nodes")
         devices.append((prefix + words[0], kind, [node(name) for name in nodes[:need]]))
@@ -236,11 +240,14 @@ TERMINALS_FWD = {"n": [(3, 2, "body-source"), (3, 0, "body-drain")],
                  "p": [(2, 3, "source-body"), (0, 3, "drain-body")],
                  "d": [(0, 1, "anode-cathode")]}
 TERMINALS_GOX = [(1, 2, "gate-source"), (1, 0, "gate-drain"), (1, 3, "gate-body")]
+TERMINALS_MIM = [(0, 1, "top-bottom")]
 
 
 def measure(devices, names, values):
-    """Returns ((fwd volts, where), (gox volts, where)); where = (device, terminals, time)."""
-    if not devices:
+    """Returns the worst (volts, where) of fwd, gox and mim; where = (device, terminals, time).
+
+    mim is (-inf, None) where the netlist has no MIM capacitor."""
+    if not any(kind in "npd" for _, kind, _ in devices):
         raise SoaError("no MOSFET or diode found in the netlist")
     index = vector_index(names)
     if "time" not in index:
@@ -256,9 +263,12 @@ def measure(devices, names, values):
     def row(node):
         return ground if node == "0" else index[node]
 
-    worst = {"fwd": (-np.inf, None), "gox": (-np.inf, None)}
+    worst = {"fwd": (-np.inf, None), "gox": (-np.inf, None), "mim": (-np.inf, None)}
     for name, kind, nodes in devices:
-        pairs = [("fwd", a, b, label, 1) for a, b, label in TERMINALS_FWD[kind]]
+        if kind == "c":
+            pairs = [("mim", a, b, label, 0) for a, b, label in TERMINALS_MIM]
+        else:
+            pairs = [("fwd", a, b, label, 1) for a, b, label in TERMINALS_FWD[kind]]
         if kind in "np":
             pairs += [("gox", a, b, label, 0) for a, b, label in TERMINALS_GOX]
         for figure, a, b, label, signed in pairs:
@@ -268,7 +278,7 @@ def measure(devices, names, values):
             point = int(np.argmax(difference))
             if difference[point] > worst[figure][0]:
                 worst[figure] = (float(difference[point]), (name, label, float(time[point])))
-    return worst["fwd"], worst["gox"]
+    return worst["fwd"], worst["gox"], worst["mim"]
 
 
 def save_lines(cell, instance, files):
@@ -292,12 +302,19 @@ def run_post(folder, keep):
     subcircuits, top = parse(read_netlist(deck))
     devices = flatten(subcircuits, top)
     names, values = read_raw(raw)
-    (fwd, fwd_where), (gox, gox_where) = measure(devices, names, values)
+    (fwd, fwd_where), (gox, gox_where), (mim, mim_where) = measure(devices, names, values)
     print(f"soa: {len(devices)} devices over {values.shape[1]} points")
     print(f"soa: worst forward bias {fwd:.4f} V, {fwd_where[1]} of {fwd_where[0]} at {fwd_where[2] * 1e6:.4f} us")
     print(f"soa: worst gate oxide {gox:.4f} V, {gox_where[1]} of {gox_where[0]} at {gox_where[2] * 1e6:.4f} us")
+    if mim_where is None:
+        print("soa: no MIM capacitor in the netlist, so no mim_max_v")
+    else:
+        print(f"soa: worst MIM voltage {mim:.4f} V, {mim_where[1]} of {mim_where[0]} "
+              f"at {mim_where[2] * 1e6:.4f} us")
     print(f"fwd_max_v = {fwd:.4f}")
     print(f"gox_max_v = {gox:.4f}")
+    if mim_where is not None:
+        print(f"mim_max_v = {mim:.4f}")
     if not keep:
         os.remove(raw)
 

@@ -232,3 +232,57 @@ def test_first_definition_of_a_subcircuit_is_the_one_measured(tmp_path, capsys):
     write_raw(tmp_path / "soa.raw", time, vectors)
     fwd, gox, out = figures(tmp_path, capsys)
     assert fwd == pytest.approx(0.2, abs=1e-3)
+
+
+def mim_figure(out):
+    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    return float(values["mim_max_v"])
+
+
+def test_mim_voltage_is_top_to_bottom_with_its_time(tmp_path, capsys):
+    print("soa test: 2.0 V on one plate and -3.1 V on the other of xa.xc at 0.3 us")
+    time = np.linspace(0, 1e-6, 1001)
+    vectors = quiet(time)
+    pulse = np.abs(time - 0.3e-6) < 1e-9
+    vectors["da"] = np.where(pulse, 2.0, 0.0)
+    vectors["sa"] = np.where(pulse, -3.1, 0.0)
+    _, _, out = figures(run_folder(tmp_path, vectors, time), capsys)
+    assert mim_figure(out) == pytest.approx(5.1, abs=1e-6)
+    assert "top-bottom of xa.xc at 0.3000 us" in out
+
+
+@pytest.mark.parametrize("order", [(4.2, 6.0), (6.0, 4.2)])
+def test_largest_mim_voltage_wins_in_either_order(tmp_path, capsys, order):
+    print(f"soa test: {order[0]} V across the MIM of cell a and {order[1]} V across that of cell b")
+    time = np.linspace(0, 1e-6, 101)
+    vectors = quiet(time)
+    vectors["da"] = order[0] * np.sin(np.pi * time / 1e-6) ** 2
+    vectors["sb"] = order[1] * np.sin(np.pi * time / 1e-6) ** 2
+    _, _, out = figures(run_folder(tmp_path, vectors, time), capsys)
+    assert mim_figure(out) == pytest.approx(6.0, abs=1e-6)
+    worst = "xa" if order[0] > order[1] else "xb"
+    assert f"of {worst}.xc" in out.split("worst MIM voltage")[1].splitlines()[0]
+
+
+def test_mim_with_one_node_fails(tmp_path, capsys):
+    print("soa test: a MIM line that names one node")
+    (tmp_path / "run.sp").write_text("* garbled mim\n"
+                                     "XM d g s w sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5\n"
+                                     "XC d sky130_fd_pr__cap_mim_m3_2 W=10 L=10\n"
+                                     ".end\n")
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "soa.raw", time, {name: np.zeros_like(time) for name in ("d", "g", "s", "w")})
+    assert soa.main(["--dir", str(tmp_path)]) == 1
+    assert "xc: sky130_fd_pr__cap_mim_m3_2 needs 2 nodes" in capsys.readouterr().err
+
+
+def test_netlist_without_mim_prints_no_mim_figure(tmp_path, capsys):
+    print("soa test: no MIM in the netlist gives no mim_max_v rather than a zero")
+    (tmp_path / "run.sp").write_text("* no mim\n"
+                                     "XM d g s w sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5\n"
+                                     ".end\n")
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "soa.raw", time, {name: np.zeros_like(time) for name in ("d", "g", "s", "w")})
+    _, _, out = figures(tmp_path, capsys)
+    assert not [line for line in out.splitlines() if line.startswith("mim_max_v =")]
+    assert "no MIM capacitor" in out

@@ -67,6 +67,20 @@ d_cosim (`benches/seq_cosim.sp`), each output driving a kit inverter, because it
 devices and kept the sequence bench at 30 min a run. `standby` keeps the synthesised cells as transistors, for
 their leakage.
 
+## Device ratings
+
+Every transient bench runs `meas/soa.py` after ngspice. It reads the largest junction forward bias, gate-oxide
+voltage and voltage across any MIM capacitor of the run, with the device and the instant, from the flattened
+netlist and the saved node voltages. The specification's rows hold the first two to 0.3 V and 5.5 V; the project's
+`mim_*` rows hold the third to the kit's 0 to 5.0 V on every whole-circuit bench, and the block benches print it.
+The `precharged` bench enables the macro with VNEG held at -5.5 V (deep) or -2.75 V (shallow) through 200 Ohm, and
+drops EN 0.2 us into a discharge from -5.0 V, with rows for READY, the band and the three ratings.
+
+The pump core does not yet meet these ratings, as `signoff/pending` lists: its p-wells forward-bias at starts,
+joins and hand-overs, the caps of the output stages carry up to 8.75 V, and a start against a precharged VNEG puts
+8.5 V across an output-stage oxide. `benches/stage/study.py` compares well schemes on one pump stage; its figures
+are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S10).
+
 ## Model
 
 `model/negpump.sv` is a real-number SystemVerilog model of the whole macro for chip simulation, written from the
@@ -203,6 +217,7 @@ SIGNOFF OPEN means that every failure is on the pending list.
 | `make` | synthesises `rtl/seq.sv` to sky130_fd_sc_hd, writes its SPICE netlist, compiles it for d_cosim and draws the core into `build/` |
 | `make test` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
 | `make sim BENCH=wake CORNER=tt` | runs one bench at one corner |
+| `make stage-study` | runs the one-stage study of the well schemes at tt, ss_cold and ff_hot into `build/stage/` |
 | `make layout` | draws `subpump` and `modesw` with Magic into `build/layout/` |
 | `make layout-png` | writes the pictures of the drawn cells in `docs/img/` (needs KLayout's Python module, `$PYTHON_EXE`) |
 | `make crossings` | runs each block's bench at the crossings of the specification's ranges, and the whole circuit at the two other corners of the box; writes `docs/crossings_runs.md` |
@@ -223,9 +238,9 @@ The test command is `make test`.
 | `model/` | the real-number model, its testbench, its command bench and the records |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `layout/` | Magic Tcl scripts of the drawn cells |
-| `benches/` | ngspice decks, one for each bench that the sign-off rows name, and the sequencer's Icarus benches; `blocks/` holds one short bench a block |
+| `benches/` | ngspice decks, one for each bench that the sign-off rows name, and the sequencer's Icarus benches; `blocks/` holds one short bench a block, `stage/` the one-stage study of the well schemes |
 | `crossings/` | the configuration of the crossing runs (not run by CI) |
-| `meas/soa.py` | largest junction forward bias and gate-oxide voltage of a run |
+| `meas/soa.py` | largest junction forward bias, gate-oxide voltage and MIM voltage of a run |
 | `scripts/` | synthesis, netlist conversion and report helpers |
 | `signoff/` | the sign-off configurations (`negpump`, and `subpump` and `modesw` for the drawn cells), the locked limits and the pending list |
 | `tests/` | pytest tests; `cases/` holds their inputs, `faults/` the planted faults that the configurations list |
