@@ -27,7 +27,9 @@ XMPD G K VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w={pull} l=1 ad={0.29*pull} as={
 * the NMOS cascode (gate at VSS) and one diode hold K near 2.5 V below ground, about 3 V above VNEG, with no
 * static current. The clamp (long devices, open near ground) stops the kick and the fall of VNEG at 4 to 5 V.
 * XCK is kept small, so the kick down when EN rises leaves K above VNEG.
-XCK ENB K sky130_fd_pr__cap_mim_m3_1 w={kick} l={kick}
+* kick cap as a stacked series pair, each half 1.41 times the side, since K swings below VNEG and ENB to VDDA
+XCKl ENB KM sky130_fd_pr__cap_mim_m3_1 w={1.414*kick} l={1.414*kick}
+XCKu K KM sky130_fd_pr__cap_mim_m3_2 w={1.414*kick} l={1.414*kick}
 * The hold path stays on with EN high, so X4 never floats below a rising VNEG; its long diode keeps it to a few
 * microamps, which XMK overrides while G is high.
 XP4 X4 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,8 +100,10 @@ XML M LG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XPA YA LONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCA ZA VSS YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNCA ZA VSS LG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ZA floats while the lift is off; the cap keeps it with VNEG as the discharge lifts VNEG at 12 V/us.
-XCZA ZA VNEG sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* ZA floats while the lift is off; the cap keeps it with VNEG as the discharge lifts VNEG at 12 V/us. It
+* carries VDDA plus |VNEG| when the macro starts against a precharged VNEG, so it is a stacked series pair.
+XCZAl zam VNEG sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+XCZAu ZA zam sky130_fd_pr__cap_mim_m3_2 w=5.66 l=5.66
 XNA LG LGB VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPB YB LON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCB ZB VSS YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -91,9 +91,12 @@ XRL20 L19 VNEG VSS sky130_fd_pr__res_xhigh_po w=1.41 l=108.4
 * Each lower cap is 0.1 pF above the inverse ratio, for the comparator's input and the poly's capacitance to
 * substrate on the tap.
 XCS NS TAPS sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43
-XCM TAPS VNEG sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
+* the caps to VNEG carry |VNEG|, so each is a stacked series pair of twice the area
+XCMl xcmm VNEG sky130_fd_pr__cap_mim_m3_1 w=30.54 l=30.54
+XCMu TAPS xcmm sky130_fd_pr__cap_mim_m3_2 w=30.54 l=30.54
 XCD ND TAPD sky130_fd_pr__cap_mim_m3_1 w=41.74 l=41.74
-XCL TAPD VNEG sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6
+XCLl xclm VNEG sky130_fd_pr__cap_mim_m3_1 w=30.54 l=30.54
+XCLu TAPD xclm sky130_fd_pr__cap_mim_m3_2 w=30.54 l=30.54
 
 * wire loads
 * taps to the comparators, 150 um of metal 2 each

@@ -36,12 +36,16 @@ Xp8 lyb ly VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 * latch set and reset through a cap from the full VDDA edge
 * Each edge of aa moves ly by about 1 V, which flips the latch from VNEG = -1.2 V on at every corner. The cap to
 * VNEG sets the ratio and lets ly follow VNEG down while it deepens, so the latch wakes in the off state.
-XCK aa ly sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCL ly VNEG sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* every cap here is a stacked series pair of twice the area, since each side can sit near VNEG
+XCKl xckm ly sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+XCKu aa xckm sky130_fd_pr__cap_mim_m3_2 w=5.66 l=5.66
+XCLl xclm VNEG sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+XCLu ly xclm sky130_fd_pr__cap_mim_m3_2 w=5.66 l=5.66
 * 8 fF holds lyb near VSS while VNEG first deepens, so Xn5 pulls ly to VNEG as soon as abs(VNEG) passes its
 * threshold (about -1.1 V). Without it lyb sank with VNEG, the latch stayed undecided to -1.4 V (tt) or -1.6 V (ss_cold), and in a
 * mismatch sample the series switch's gate sat near VSS at -1.3 V and tied VNEG to ground through S_gnd.
-XCLB lyb VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCLBl xclbm VSS sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+XCLBu lyb xclbm sky130_fd_pr__cap_mim_m3_2 w=2.83 l=2.83
 
 * output buffers VSS to VNEG
 * A small first stage keeps the output's edge from coupling back into the latch through the Miller capacitance.

@@ -292,8 +292,8 @@ Device ratings in every state (S1 to S10)
 -----------------------------------------
 
 A later reading of the drawn core against the ratings found ten cases. The one-stage well study and its figures
-are in ``docs/failures.md`` (Well schemes on a one-stage bench). None of the cases is closed yet. The last column
-names the rows and runs that show each one, and every row named there is in ``signoff/pending``.
+are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9 is closed; the others are open. The last
+column names the rows and runs that show each one, and every row of an open case is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -362,8 +362,10 @@ names the rows and runs that show each one, and every row named there is in ``si
        boost line, 7.53 V on B's last stage cap at tt; the discharge, divider, level-shifter and tank caps near
        |VNEG|.
      - high
-     - Open. ``meas/soa.py`` reads every MIM and each whole-circuit bench has a row at 5.0 V.
-     - ``mim_*`` rows
+     - Each of these caps, and the lift shifter's cascode cap (``XCZA``, 8.6 V with VNEG precharged), is a
+       stacked series pair of a cap_mim_m3_1 under a cap_mim_m3_2 with twice the area, so each MIM carries
+       half. ``meas/soa.py`` reads every MIM and each whole-circuit bench has a row at 5.0 V.
+     - ``mim_*`` rows, ``precharged_mim``
    * - S10
      - A start with VNEG already negative: 7.18 V of gate oxide in sub-pump A's output stage with VNEG pulled to
        -4.5 V while EN rises; the study bench gives 6.4 to 7.0 V with OUT held at -5.5 V.

@@ -9,7 +9,7 @@ source layout/procs.tcl
 
 # node buses on metal3, right of the rows
 set bus [dict create NA 18.0 NB 20.0 VNEG 22.0 GSER 24.0 GPAR 26.0 GGND 28.0]
-set vssx 77.0
+set vssx 122.0
 set bustop 45.0
 set busbot -38.0
 dict for {net xb} $bus {
@@ -73,22 +73,29 @@ via1 $xj $yw
 rect metal2 [expr {[dict get $bus GGND] + 0.5}] [expr {$yb - 0.15}] $vssx [expr {$yb + 0.15}]
 tobus $vssx $yb
 
-# ---- tank caps, four 15.5 x 15.5 um units each; top plates on the node, bottom plates to VSS
-set colx [dict create NA 34.0 NB 56.0]
-set strapend [dict create NA 42.0 NB 44.0]
-dict for {node xc} $colx {
+# ---- tank caps, eight stacked 15.5 x 15.5 um pairs each in two columns; bottom plates to VSS, top plates on
+# metal5 straps that drop to the node bars
+# 18 um a unit keeps the middle nodes' metal5 strips 1.6 um apart (m5.2).
+set cols {NA 34.0 NA 56.0 NB 78.0 NB 100.0}
+set bary [dict create NA 41.5 NB 43.5]
+set c 0
+foreach {node xc} $cols {
     set i 0
-    foreach yu {-30.0 -12.5 5.0 22.5} {
-        mim c${node}_$i $xc $yu 15.5 15.5
+    foreach yu {-30.0 -12.0 6.0 24.0} {
+        mimpair c${node}_${c}_$i $xc $yu 15.5 15.5 [string tolower $node]m[lindex {a b c d e f g h} [expr {($c % 2) * 4 + $i}]]
         rect metal3 [expr {$xc + 16.5}] [expr {$yu + 6.0}] [expr {$vssx + 1.0}] [expr {$yu + 9.0}]
         incr i
     }
-    rect metal4 [expr {$xc + 5.0}] -29.6 [expr {$xc + 10.0}] [dict get $strapend $node]
+    set yb [dict get $bary $node]
+    rect metal5 [expr {$xc + 4.0}] -29.6 [expr {$xc + 11.0}] [expr {$yb + 1.7}]
+    rect via4 [expr {$xc + 6.91}] [expr {$yb + 0.11}] [expr {$xc + 8.09}] [expr {$yb + 1.29}]
+    incr c
 }
-foreach {node y} {NA 41.0 NB 43.0} {
+foreach {node xend} {NA 69.0 NB 113.0} {
     set xb [dict get $bus $node]
-    rect metal4 [expr {$xb - 0.5}] $y [expr {[dict get $colx $node] + 10.0}] [expr {$y + 1.0}]
-    rect via3 [expr {$xb - 0.2}] [expr {$y + 0.3}] [expr {$xb + 0.2}] [expr {$y + 0.7}]
+    set y [dict get $bary $node]
+    rect metal4 [expr {$xb - 0.5}] $y $xend [expr {$y + 1.4}]
+    rect via3 [expr {$xb - 0.2}] [expr {$y + 0.5}] [expr {$xb + 0.2}] [expr {$y + 0.9}]
 }
 
 # substrate tap to VSS, left of the frame, tied to the VSS bus along the bottom

@@ -132,3 +132,33 @@ proc stage {row x0 y0 devices xtrack {model nfet_g5v0d10v5}} {
     }
     return $xend
 }
+
+# one stacked series pair in one footprint, for twice the voltage at half the capacitance
+# A cap_mim_m3_1 (bottom plate on metal3, top on metal4) sits under a cap_mim_m3_2 (bottom on metal4, top on
+# metal5). The upper one is mirrored so that its metal4 stays 1.46 um from the lower one's bottom contact strip,
+# which cap2m.11 needs. The bottom plate spans x .. x+w+1.86, the top plate x-0.02 .. x+w-0.18 and
+# y+0.275 .. y+l+0.115, and the middle node reaches x-3.3 on metal4 and metal5.
+proc mimpair {name x y w l {mid ""}} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    box values $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_l {*}$p
+    set p [sky130::sky130_fd_pr__cap_mim_m3_2_defaults]
+    dict set p w $w
+    dict set p l $l
+    set xu [expr {$x - 3.3}]
+    set yu [expr {$y - 0.205}]
+    box values $xu $yu $xu $yu
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_2 ${name}_u {*}$p
+    select cell ${name}_u
+    sideways
+    select clear
+    # name the middle node as the schematic does, on its metal5 strip
+    if {$mid ne ""} {
+        set ym [expr {$y + $l / 2.0}]
+        box values [expr {$x - 3.3}] [expr {$ym - 0.8}] [expr {$x - 1.7}] [expr {$ym + 0.8}]
+        paint metal5
+        label $mid c metal5
+    }
+}

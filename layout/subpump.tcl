@@ -34,9 +34,19 @@ dict for {net xb} $bus {
 }
 
 # boost lines on metal2, right of the boost caps
-set bline [dict create B1 58.4 B2 60.4]
+set bline [dict create B1 61.4 B2 63.4]
 dict for {net xb} $bline {
     rect metal2 [expr {$xb - 0.5}] $busbot [expr {$xb + 0.5}] 70.0
+}
+
+# metal5 stub from a cap's top plate to a boost line, through via2, via3 and via4
+proc toboost {x0 y xl} {
+    rect metal5 $x0 [expr {$y - 0.8}] [expr {$xl + 0.8}] [expr {$y + 0.8}]
+    rect metal4 [expr {$xl - 0.7}] [expr {$y - 0.7}] [expr {$xl + 0.7}] [expr {$y + 0.7}]
+    rect via4 [expr {$xl - 0.59}] [expr {$y - 0.59}] [expr {$xl + 0.59}] [expr {$y + 0.59}]
+    rect metal3 [expr {$xl - 0.5}] [expr {$y - 0.5}] [expr {$xl + 0.5}] [expr {$y + 0.5}]
+    via23 $xl $y
+    rect metal2 [expr {$xl - 0.5}] [expr {$y - 0.5}] [expr {$xl + 0.5}] [expr {$y + 0.5}]
 }
 
 set k 0
@@ -54,45 +64,41 @@ foreach row $rows {
         rect via2 [expr {$xb - 0.2}] [expr {$yt - 0.2}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
     }
 
-    # boost cap: its top plate to the gate track, its bottom plate to the boost line
+    # boost cap, a stacked pair: its bottom plate on the gate track, its top plate to the boost line
+    # The via sits on the bottom plate's contact end, clear of capm (capm.8).
     set yc [expr {$y0 - 1.0}]
-    mim cb[expr {$k + 1}] $capx $yc 7 7
+    mimpair cb[expr {$k + 1}] $capx $yc 10 10 g[expr {$k + 1}]b
     set yg [expr {$y0 + [dict get $toptrack g]}]
-    rect metal2 30.0 [expr {$yg - 0.15}] [expr {$capx + 3.5}] [expr {$yg + 0.15}]
-    rect metal2 [expr {$capx + 2.5}] [expr {$yg - 0.3}] [expr {$capx + 3.5}] [expr {$yg + 0.3}]
-    rect metal3 [expr {$capx + 2.5}] [expr {$yg - 0.3}] [expr {$capx + 3.5}] [expr {$yg + 0.3}]
-    via23 [expr {$capx + 3.0}] $yg
-    rect metal4 [expr {$capx + 2.5}] [expr {$yc + 5.0}] [expr {$capx + 3.5}] [expr {$yg + 0.3}]
-    set xl [dict get $bline $bnet]
-    rect metal3 [expr {$capx + 8.0}] [expr {$yc + 2.0}] [expr {$xl + 0.5}] [expr {$yc + 3.0}]
-    rect via2 [expr {$xl - 0.2}] [expr {$yc + 2.3}] [expr {$xl + 0.2}] [expr {$yc + 2.7}]
+    rect metal2 30.0 [expr {$yg - 0.15}] [expr {$capx + 11.3}] [expr {$yg + 0.15}]
+    rect metal2 [expr {$capx + 10.3}] [expr {$yg - 0.3}] [expr {$capx + 11.3}] [expr {$yg + 0.3}]
+    rect via2 [expr {$capx + 10.6}] [expr {$yg - 0.2}] [expr {$capx + 11.0}] [expr {$yg + 0.2}]
+    toboost [expr {$capx + 8.0}] [expr {$yc + 4.8}] [dict get $bline $bnet]
     incr k
 }
 
-# well cap of the output stage: its top plate to the w track of row 4, its bottom plate to B1
+# well cap of the output stage, a stacked pair above row 4's boost cap: bottom plate to the w track, top to B1
 set y0 [expr {3 * $rowpitch}]
 set yw [expr {$y0 + [dict get $toptrack w]}]
-set yc [expr {$y0 + 12.0}]
-mim cw4 $capx $yc 4 4
-rect metal2 30.0 [expr {$yw - 0.15}] [expr {$capx + 1.0}] [expr {$yw + 0.15}]
-rect metal2 $capx [expr {$yw - 0.3}] [expr {$capx + 1.0}] [expr {$yw + 0.3}]
-rect metal3 $capx [expr {$yw - 0.3}] [expr {$capx + 1.0}] [expr {$yw + 0.3}]
-via23 [expr {$capx + 0.5}] $yw
-rect metal4 $capx [expr {$yw - 0.3}] [expr {$capx + 1.0}] [expr {$yc + 2.0}]
-set xl [dict get $bline B1]
-rect metal3 [expr {$capx + 5.0}] [expr {$yc + 1.5}] [expr {$xl + 0.5}] [expr {$yc + 2.5}]
-rect via2 [expr {$xl - 0.2}] [expr {$yc + 1.8}] [expr {$xl + 0.2}] [expr {$yc + 2.2}]
+set yc [expr {$y0 + 11.5}]
+mimpair cw4 $capx $yc 5.66 5.66 w4b
+rect metal2 30.0 [expr {$yw - 0.15}] [expr {$capx + 7.0}] [expr {$yw + 0.15}]
+rect metal2 [expr {$capx + 6.2}] [expr {$yw - 0.15}] [expr {$capx + 7.0}] [expr {$yc + 1.7}]
+rect via2 [expr {$capx + 6.4}] [expr {$yc + 1.0}] [expr {$capx + 6.8}] [expr {$yc + 1.4}]
+toboost [expr {$capx + 4.0}] [expr {$yc + 3.0}] [dict get $bline B1]
 
-# ---- flying caps: three columns of four identical 19 x 19 um units, one orientation
-# Top plates (stage nodes) are joined by a metal4 strap; bottom plates go by metal3 stubs to the plate line.
-set colx [dict create n1 66.0 n2 92.0 n3 118.0]
+# ---- flying caps: six columns of four identical stacked 19 x 19 um pairs, two columns a stage node
+# Bottom plates go by metal3 stubs to the plate line; top plates are joined by a metal5 strap, which drops to a
+# metal4 bar above the columns.
+set cols {n1 72.0 n1 98.0 n2 124.0 n2 150.0 n3 176.0 n3 202.0}
 set colplate [dict create n1 P1 n2 P2 n3 P1]
-set strapend [dict create n1 86.0 n2 88.0 n3 90.0]
-set units {0.0 21.0 42.0 63.0}
-dict for {node xc} $colx {
+# 21.5 um a unit keeps the middle nodes' metal5 strips 1.6 um apart (m5.2)
+set bary [dict create n1 85.1 n2 87.1 n3 89.1]
+set units {0.0 21.5 43.0 64.5}
+set c 0
+foreach {node xc} $cols {
     set i 0
     foreach yu $units {
-        mim c${node}_$i $xc $yu 19 19
+        mimpair c${node}_${c}_$i $xc $yu 19 19 ${node}m[lindex {a b c d e f g h} [expr {($c % 2) * 4 + $i}]]
         # bottom plate to the plate line
         rect metal3 [expr {$xc + 20.0}] [expr {$yu + 8.0}] [expr {$xc + 23.5}] [expr {$yu + 11.0}]
         for {set v 0} {$v < 4} {incr v} {
@@ -101,24 +107,28 @@ dict for {node xc} $colx {
         }
         incr i
     }
-    # top plates
-    rect metal4 [expr {$xc + 6.0}] 0.4 [expr {$xc + 13.0}] [dict get $strapend $node]
+    # top plates, and the drop to the node bar
+    set yb [dict get $bary $node]
+    rect metal5 [expr {$xc + 6.0}] 0.4 [expr {$xc + 13.0}] [expr {$yb + 1.7}]
+    rect via4 [expr {$xc + 8.91}] [expr {$yb + 0.11}] [expr {$xc + 10.09}] [expr {$yb + 1.29}]
     # plate line
     if {[dict get $colplate $node] eq "P1"} {
-        rect metal2 [expr {$xc + 21.5}] -7.0 [expr {$xc + 23.5}] 82.0
+        rect metal2 [expr {$xc + 21.5}] -7.0 [expr {$xc + 23.5}] 84.0
     } else {
         rect metal2 [expr {$xc + 21.5}] 0.0 [expr {$xc + 23.5}] 89.0
     }
+    incr c
 }
 # plate bars
-rect metal2 [expr {[dict get $colx n1] + 21.5}] -7.0 [expr {[dict get $colx n3] + 23.5}] -5.0
-rect metal2 [expr {[dict get $colx n2] + 21.5}] 87.0 [expr {[dict get $colx n2] + 31.0}] 89.0
+rect metal2 [expr {72.0 + 21.5}] -7.0 [expr {202.0 + 23.5}] -5.0
+rect metal2 [expr {124.0 + 21.5}] 87.0 [expr {150.0 + 23.5}] 89.0
 
-# node bars on metal4 from the buses to the straps
-foreach {node y} {n1 85.0 n2 87.0 n3 89.0} {
+# node bars on metal4 from the buses to the far column
+foreach {node xend} {n1 111.0 n2 163.0 n3 215.0} {
     set xb [dict get $bus $node]
-    rect metal4 [expr {$xb - 0.5}] $y [expr {[dict get $colx $node] + 13.0}] [expr {$y + 1.0}]
-    rect via3 [expr {$xb - 0.3}] [expr {$y + 0.3}] [expr {$xb + 0.1}] [expr {$y + 0.7}]
+    set y [dict get $bary $node]
+    rect metal4 [expr {$xb - 0.5}] $y $xend [expr {$y + 1.4}]
+    rect via3 [expr {$xb - 0.2}] [expr {$y + 0.5}] [expr {$xb + 0.2}] [expr {$y + 0.9}]
 }
 
 # ---- deep n-well under the rows; an n-well frame and strips split it into one p-well a row
@@ -156,8 +166,8 @@ set xb [dict get $bus IN]
 pin IN metal3 [expr {$xb - 0.5}] [expr {$bustop - 1.0}] [expr {$xb + 0.5}] $bustop
 set xb [dict get $bus OUT]
 pin OUT metal3 [expr {$xb - 0.5}] [expr {$bustop - 1.0}] [expr {$xb + 0.5}] $bustop
-pin P1 metal2 [expr {[dict get $colx n2] + 10.0}] -7.0 [expr {[dict get $colx n2] + 12.0}] -5.0
-pin P2 metal2 [expr {[dict get $colx n2] + 29.0}] 87.0 [expr {[dict get $colx n2] + 31.0}] 89.0
+pin P1 metal2 134.0 -7.0 136.0 -5.0
+pin P2 metal2 171.5 87.0 173.5 89.0
 dict for {net xl} $bline {
     pin $net metal2 [expr {$xl - 0.5}] 69.0 [expr {$xl + 0.5}] 70.0
 }

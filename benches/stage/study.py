@@ -14,8 +14,9 @@ import soa  # noqa: E402
 
 CORNERS = {"tt": ("tt", 3.3, 27), "ss_cold": ("ss", 3.0, -40), "ff_hot": ("ff", 3.6, 85)}
 # cells of the first, middle and last switch of each scheme
-SCHEMES = {"s0": ("tx0_first", "tx0_mid", "tx0_last"), "s0soft": ("tx0_first", "tx0_mid", "tx0_last"), "s1": ("tx1", "tx1", "tx1"), "s2": ("tx2", "tx2", "tx2"),
-           "s1soft": ("tx1", "tx1", "tx1"), "s3": ("tx3", "tx3", "tx3"), "s3soft": ("tx3", "tx3", "tx3")}
+S0 = ("tx0_first", "tx0_mid", "tx0_last")
+SCHEMES = {"s0": S0, "s1": ("tx1",) * 3, "s2": ("tx2",) * 3, "s3": ("tx3",) * 3,
+           "s0soft": S0, "s1soft": ("tx1",) * 3, "s3soft": ("tx3",) * 3}
 WINDOWS = {"run": [("power-up", 0, 0.3e-6), ("first cycles", 0.3e-6, 1.5e-6), ("steady", 1.5e-6, 2.0e-6),
                    ("common-mode step", 2.0e-6, 2.8e-6)],
            "neg": [("OUT at -5.5 V", 0, 2.8e-6)]}
@@ -23,7 +24,7 @@ END = 2.8e-6
 
 
 # two-capacitor pump: IN, x, y, OUT, with the first, middle and last switch of one scheme
-def deck(scheme, corner, case, cb, vout, soft_us=1.0, step_ns=20, rdnw=1):
+def deck(scheme, corner, case, cb, soft_us=1.0, step_ns=20, rdnw=1, dnw_vss=False, soft_boost=False):
     process, vdd, temp = CORNERS[corner]
     first, middle, last = SCHEMES[scheme]
     pdk = os.environ.get("PDK_ROOT")
@@ -36,11 +37,11 @@ def deck(scheme, corner, case, cb, vout, soft_us=1.0, step_ns=20, rdnw=1):
     refresh = ("rp2", "rp1", "rp2") if pulsed else ("gc", "gb", "gc")
     step_end = 2.0e-6 + step_ns * 1e-9
     if case == "run":
-        vin = f"pwl(0 0 2u 0 {step_end} -2.13)"
-        vo = f"pwl(0 0 300n 0 900n {vout} 2u {vout} {step_end} {vout - 2.13})"
+        ref = f"pwl(0 0 2u 0 {step_end} -2.13)"
+        load = "Rload out ins 10k\nCload out ins 20p"
     else:
-        vin = "dc 0"
-        vo = "pwl(0 0 100n -5.5)"
+        ref = "dc 0"
+        load = "Vout outs 0 pwl(0 0 100n -5.5)\nRout outs out 1k\nCload out 0 20p"
     return f"""* one-stage study, {scheme}, {corner}, {case}
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}
 .temp {temp}
@@ -49,7 +50,7 @@ def deck(scheme, corner, case, cb, vout, soft_us=1.0, step_ns=20, rdnw=1):
 
 * supply ramped in 100 ns, deep n-well fed through rdnw
 Vdda vdda 0 pwl(0 0 100n {{vdd}})
-Rdnw vdda dnw {rdnw}
+Rdnw {"0" if dnw_vss else "vdda"} dnw {rdnw}
 
 * phases from 300 ns: plates idle high and pulse low, boosts nested inside the plate's low
 Vph1 ph1 0 pulse(0 1 301n 3n 3n 19n 50n)
@@ -66,19 +67,17 @@ Rr2 r2d rp2 50
 Vamp amp 0 pwl(0 {1 - float(soft)} 300n {1 - float(soft)} {0.3e-6 + soft_us * 1e-6} 1)
 Bp1 p1d 0 v = v(vdda) * (1 - v(ph1) * v(amp))
 Bp2 p2d 0 v = v(vdda) * (1 - v(ph2) * v(amp))
-Bb1 b1d 0 v = v(vdda) * v(bo1)
-Bb2 b2d 0 v = v(vdda) * v(bo2)
+Bb1 b1d 0 v = v(vdda) * v(bo1){" * v(amp)" if soft_boost else ""}
+Bb2 b2d 0 v = v(vdda) * v(bo2){" * v(amp)" if soft_boost else ""}
 Rp1 p1d p1 30
 Rp2 p2d p2 30
 Rb1 b1d b1 50
 Rb2 b2d b2 50
 
-* input and output
-Vin ins 0 {vin}
+* input, and the load: 10 kOhm and 20 pF to the input, or OUT held at -5.5 V through 1 kOhm
+Vin ins 0 {ref}
 Rin ins in 1
-Vout outs 0 {vo}
-Rout outs out 1k
-Cload out 0 100p
+{load}
 
 * stage caps, four 19 x 19 um units
 XCxa x p1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
@@ -98,9 +97,12 @@ Xc y out b2 gc {refresh[2]} y out dnw 0 {last} cb={cb}
 .control
 set num_threads=1
 tran 0.1n {END} 0 0.5n uic
-meas tran iout avg i(vout) from=1.5u to=2.0u
+meas tran vout_avg avg v(out) from=1.5u to=2.0u
+meas tran vin_avg avg v(ins) from=1.5u to=2.0u
+let iout = (vout_avg - vin_avg) / 10k
 meas tran xlow min v(x) from=1.5u to=2.0u
 meas tran ylow min v(y) from=1.5u to=2.0u
+print iout
 set filetype=binary
 write soa.raw
 .endc
@@ -109,12 +111,12 @@ write soa.raw
 
 
 def run(job):
-    scheme, corner, case, cb, vout, base, extra = job
+    scheme, corner, case, cb, base, extra = job
     folder = os.path.join(base, f"{scheme}_cb{cb}_{corner}_{case}")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as target:
-        target.write(deck(scheme, corner, case, cb, vout, **extra))
+        target.write(deck(scheme, corner, case, cb, **extra))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(result.stdout + result.stderr)
@@ -145,15 +147,17 @@ def main():
     parser.add_argument("--schemes", nargs="+", default=["s0", "s1", "s2"])
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--cb", nargs="+", type=float, default=[7])
-    parser.add_argument("--vout", type=float, default=-1.2)
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--soft-us", type=float, default=1.0, help="plate swing ramp of the soft-start schemes")
     parser.add_argument("--step-ns", type=float, default=20, help="duration of the common-mode step")
     parser.add_argument("--rdnw", type=float, default=1, help="deep n-well feed resistance, Ohm")
+    parser.add_argument("--dnw-vss", action="store_true", help="deep n-well at VSS rather than VDDA")
+    parser.add_argument("--soft-boost", action="store_true", help="boost ramped with the plate swing")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "stage"))
     options = parser.parse_args()
-    extra = {"soft_us": options.soft_us, "step_ns": options.step_ns, "rdnw": options.rdnw}
-    jobs = [(scheme, corner, case, cb, options.vout, options.out, extra) for scheme in options.schemes
+    extra = {"soft_us": options.soft_us, "step_ns": options.step_ns, "rdnw": options.rdnw,
+             "dnw_vss": options.dnw_vss, "soft_boost": options.soft_boost}
+    jobs = [(scheme, corner, case, cb, options.out, extra) for scheme in options.schemes
             for cb in options.cb for corner in options.corners for case in ("run", "neg")]
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:

@@ -48,17 +48,21 @@ characteristics over the corners and the main curves.
 Both sub-pumps are one cell, `subpump`, and the series, parallel and ground switches with their tank caps are
 `modesw`. Each is drawn by a short Magic script (`layout/`) from the kit's device generators: every pump switch
 with its reset device, gate diodes and well ties sits in its own p-well, split from its neighbours by n-well strips
-inside one deep n-well at VDDA, and the stage capacitors are identical 19 x 19 um MIM units in one orientation.
+inside one deep n-well at VDDA. Every capacitor that can see more than 5.0 V is a stacked series pair, a
+cap_mim_m3_1 under a cap_mim_m3_2 in one footprint, so each MIM carries half: the stage capacitors are eight
+identical 19 x 19 um pairs a stage in one orientation, the boost caps 10 x 10 um pairs and the tank caps eight
+15.5 x 15.5 um pairs a node.
 `signoff run signoff/subpump.toml` and `signoff/modesw.toml` judge DRC (KLayout and Magic), LVS and one row on each
 block from its extracted layout. Every bench of `signoff/negpump.toml` simulates the extracted core, capacitance
 only; the other blocks are schematics with estimated wire loads.
 
 | Cell | Area | Row on the block |
 |---|---|---|
-| subpump | 14761 um2 | `subpump_iout`: output current at 20 MHz into -2.6 V, at least 100 uA |
-| modesw | 7362 um2 | `modesw_ron_par`, `modesw_ron_ser`: on-resistance at 100 uA, at most 200 Ohm |
+| subpump | 22993 um2 | `subpump_iout`: output current at 20 MHz into -2.6 V, at least 100 uA |
+| modesw | 11191 um2 | `modesw_ron_par`, `modesw_ron_ser`: on-resistance at 100 uA, at most 200 Ohm |
 
-The core (two sub-pumps and the mode switches) takes 0.037 mm2.
+The core (two sub-pumps and the mode switches) takes 0.057 mm2, above the plan's 0.04 mm2, because the series
+pairs need twice the footprint of single MIMs for the same capacitance.
 
 ![subpump](docs/img/subpump.png) ![modesw](docs/img/modesw.png)
 

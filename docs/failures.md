@@ -414,10 +414,20 @@ scheme has been made.
 
 ## MIM voltage
 
-`meas/soa.py` now reads the largest voltage across every cap_mim_m3_1 and cap_mim_m3_2. At tt
-(`signoff sim signoff/negpump.toml BENCH --corner tt --samples 0`) the worst is the 4 x 4 um cap from sub-pump B's
-output-stage well to its boost line (`xdut.xb.x32`): 8.75 V in series and in the sequence bench, 8.63 V in
-power-down; in parallel mode it is A's (6.45 to 6.50 V). The sub-pump block bench reads 6.75 V on the same cap at
-ff_hot. The stage caps of B's last stage reach 7.53 V at tt (`mim_last_v`). Series pairs would halve each unit's
-capacitance, so the stage caps need about twice their area for the same output resistance; they are not changed
-yet, and the `mim_*` rows are pending.
+`meas/soa.py` now reads the largest voltage across every cap_mim_m3_1 and cap_mim_m3_2. On the core as it was
+(`signoff sim signoff/negpump.toml BENCH --corner ff_hot --samples 0`, raw files kept and read cap by cap) the
+worst were the 4 x 4 um cap from sub-pump B's output-stage well to its boost line (9.13 V in series, 9.01 V in
+power-down), B's stage caps (7.92, 7.23 and 6.06 V), A's stage 2 and 3 caps in parallel mode (6.11 and 6.08 V),
+the boost caps of B's stages 2 to 4 (5.03 to 6.63 V), the discharge drive's kick caps (6.12 V), and the level
+shifters' and the divider's caps to VNEG (5.03 to 5.05 V); the mode switches' tank caps reached 4.77 V in
+power-down and sit at VNEG when the macro starts against a precharged -5.5 V.
+
+Each of these is now a stacked series pair, a cap_mim_m3_1 under a cap_mim_m3_2 in one footprint (Magic's two
+generators, the upper one mirrored so that its metal4 keeps cap2m.11's 1.34 um from the lower one's bottom
+contact), with twice the area for the same capacitance. The first drawing failed m5.2, because the middle nodes'
+metal5 strips of units 21 um apart were 1.19 um apart, and capm.8, because the gate and well vias sat under capm;
+units 21.5 um (18 um in `modesw`) apart and vias on the bottom plate's contact end cleared both. The whole-circuit
+benches then failed in their post script, since the extracted middle nodes had generated names that the saved
+node list, written from the schematic, did not hold; each pair's middle node is now labelled with its schematic
+name. `subpump` grew from 14761 to 22993 um2 and `modesw` from 7362 to 11191 um2, and `subpump_iout` went from
+138.1 to 141.1 uA to 136.9 to 140.0 uA (`signoff run signoff/subpump.toml`).
