@@ -330,13 +330,15 @@ column names the rows and runs that show each one, and every row of an open case
      - The join of sub-pump B. Every node of B moves down with its input, no tie sees a threshold, and the wells
        follow through their junctions (0.60 to 0.80 V).
      - high
-     - Open.
+     - Open. On the study bench a step taken over 550 ns rather than 20 ns gave 0.31 to 0.34 V with the present
+       ties; a walked join is not built.
      - ``soa_fwd_wake``, ``soa_fwd_series``; the study's common-mode step
    * - S5
      - Power-up. About 55 fF from each p-well to its deep n-well lifts the well 0.72 to 0.76 V above its input
        as VDDA ramps.
      - high
-     - Open.
+     - Open. On the study bench a deep n-well at VSS gave 0.20 to 0.28 V; not built, since a p-well above ground
+       would then forward-bias into it and the extraction gives no such diode to measure.
      - ``soa_fwd_standby``; the study's power-up window
    * - S6
      - Power-down order. The parallel switch closes before the series switch opens, so NA and NB drop together

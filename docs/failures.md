@@ -372,28 +372,28 @@ simulation, faults 207 s), with the same results table. The aim stays open with 
 
 `benches/stage/study.py` runs a two-capacitor pump (IN, x, y, OUT) with three switches of one scheme and the
 sub-pump's gate network, 3 pF stage caps, plates and boosts from behavioural drivers through 30 and 50 Ohm with
-3 ns and 1 ns edges, 55 fF from each p-well to a deep n-well at VDDA, and OUT held at -1.2 V through 1 kOhm, which
-draws 132 to 168 uA over 1.0 to 1.5 us (108 to 139 uA with the swing ramped, whose ramp ends at 1.3 us). The switch between x and y sits between two driven stage nodes; the outer two each have one
-stiff terminal. Each run covers power-up (0 to 0.3 us), the first cycles from rest (0.3 to 1.0 us), steady
-pumping (1.0 to 1.5 us) and IN and OUT stepped by -2.13 V in 20 ns at 1.5 us; a second run holds OUT at -5.5 V
-from power-up. Worst junction forward bias of any device, tt / ss_cold / ff_hot, from
-`make stage-study` (the same as `python3 benches/stage/study.py --schemes s0 s1 s2 s3 s1soft s3soft`):
+3 ns and 1 ns edges, and 55 fF from each p-well to a deep n-well at VDDA. OUT is loaded by 10 kOhm and 20 pF to
+IN, which draws 128 to 159 uA over 1.5 to 2.0 us. The switch between x and y sits between two driven stage
+nodes; the outer two each have one stiff terminal. Each run covers power-up (0 to 0.3 us), the first cycles
+from rest (0.3 to 1.5 us), steady pumping (1.5 to 2.0 us) and IN with its load stepped by -2.13 V in 20 ns at
+2.0 us (to 2.8 us); a second run holds OUT at -5.5 V through 1 kOhm from power-up. Worst junction forward bias of
+any device, tt / ss_cold / ff_hot, from `make stage-study`:
 
 | Scheme | Power-up | First cycles | Steady | Step | OUT at -5.5 V |
 |---|---|---|---|---|---|
-| s0, the sub-pump's ties (to each terminal, gated by the other, and by the boosted gate) | 0.60 / 0.73 / 0.48 | 0.71 / 0.81 / 0.59 | 0.27 / 0.25 / 0.35 | 0.64 / 0.77 / 0.53 | 0.71 / 0.81 / 0.61 |
-| s1, a 0.3 pF well cap, refreshed to the lowest terminal through a switch gated by the next stage's boosted gate | 0.68 / 0.73 / 0.59 | 0.74 / 0.85 / 0.66 | 0.73 / 0.85 / 0.66 | 0.75 / 0.86 / 0.66 | 0.77 / 0.84 / 0.65 |
-| s2, the same well cap, tied to the lowest terminal through a switch gated by the other terminal | 0.61 / 0.73 / 0.49 | 0.74 / 0.85 / 0.65 | 0.73 / 0.83 / 0.64 | 0.73 / 0.83 / 0.64 | 0.76 / 0.86 / 0.68 |
-| s3, the same well cap, refreshed by a 4 ns pulse between the plate's fall and a boost 5 ns later, the refresh gate resting at the well | 0.60 / 0.73 / 0.47 | 0.74 / 0.84 / 0.66 | 0.72 / 0.75 / 0.66 | 0.74 / 0.84 / 0.66 | 0.74 / 0.85 / 0.65 |
-| s1 with the plate swing ramped over 1 us (s1soft) | 0.68 / 0.73 / 0.59 | 0.74 / 0.85 / 0.65 | 0.73 / 0.85 / 0.66 | 0.75 / 0.86 / 0.66 | 0.75 / 0.84 / 0.66 |
-| s3 with the plate swing ramped over 1 us (s3soft) | 0.60 / 0.73 / 0.47 | 0.76 / 0.86 / 0.68 | 0.73 / 0.78 / 0.68 | 0.74 / 0.84 / 0.66 | 0.76 / 0.86 / 0.69 |
+| s0, the sub-pump's ties (to each terminal, gated by the other, and by the boosted gate) | 0.60 / 0.73 / 0.48 | 0.68 / 0.81 / 0.57 | 0.25 / 0.25 / 0.33 | 0.70 / 0.81 / 0.61 | 0.70 / 0.81 / 0.60 |
+| s1, a 0.3 pF well cap, refreshed to the lowest terminal through a switch gated by the next stage's boosted gate | 0.68 / 0.72 / 0.59 | 0.75 / 0.85 / 0.66 | 0.73 / 0.85 / 0.64 | 0.75 / 0.86 / 0.66 | 0.75 / 0.84 / 0.65 |
+| s2, the same well cap, tied to the lowest terminal through a switch gated by the other terminal | 0.61 / 0.73 / 0.49 | 0.74 / 0.85 / 0.65 | 0.73 / 0.84 / 0.64 | 0.74 / 0.85 / 0.65 | 0.75 / 0.86 / 0.68 |
+| s3, the same well cap, refreshed by a 4 ns pulse between the plate's fall and a boost 5 ns later, the refresh gate resting at the well | 0.52 / 0.49 / 0.47 | 0.74 / 0.83 / 0.68 | 0.72 / 0.75 / 0.66 | 0.74 / 0.85 / 0.69 | 0.73 / 0.83 / 0.64 |
+| s0 with the plate swing ramped over 1 us (s0soft) | 0.60 / 0.73 / 0.48 | 0.70 / 0.83 / 0.61 | 0.27 / 0.25 / 0.33 | 0.70 / 0.81 / 0.61 | 0.72 / 0.83 / 0.63 |
+| s1 with the plate swing ramped (s1soft) | 0.68 / 0.72 / 0.59 | 0.74 / 0.84 / 0.65 | 0.73 / 0.85 / 0.65 | 0.75 / 0.86 / 0.66 | 0.75 / 0.84 / 0.66 |
+| s3 with the plate swing ramped (s3soft) | 0.52 / 0.49 / 0.47 | 0.73 / 0.76 / 0.68 | 0.72 / 0.75 / 0.68 | 0.74 / 0.85 / 0.69 | 0.77 / 0.86 / 0.69 |
 
-The gate oxide reached 5.3 to 6.1 V in every scheme with the present 0.1 pF boost caps (5.6 to 7.0 V with OUT at
+The gate oxide reached 5.3 to 6.2 V in every scheme with the present 0.1 pF boost caps (5.9 to 8.2 V with OUT at
 -5.5 V), so these drivers swing harder than the clock generator; the figures compare schemes, they are not the
-sub-pump's. A plate swing ramped over 1 us took the first cycles' oxide from 5.7 to 4.1 V at tt (s1soft) but left
-the forward bias where it was.
+sub-pump's.
 
-What the waveforms show (tt, 1.20 to 1.25 us):
+What the waveforms show (tt, 1.20 to 1.25 us, in an earlier run of the same bench with OUT held at -1.2 V):
 - s1 and s2 refresh the well to the lowest terminal while that terminal is low, but the next stage's boosted gate
   rests a threshold above its own source, and the other terminal stays more than a threshold above the well while
   the stage transfers, so both refresh switches are still on when the transfer lifts the terminal 2 V. The well
@@ -402,15 +402,32 @@ What the waveforms show (tt, 1.20 to 1.25 us):
   but a stage node reaches its lowest level at the instant its plate falls, and the transfer switch already
   conducts from its gate's rest level (a threshold below the other terminal, which is 3 V above), so the node
   has already risen by the time the refresh pulse comes. At tt the first switch's well sat at -1.37 V when x fell
-  to -2.01 V (1.2035 us), x had risen to -1.76 V by the pulse, and the pulse took the well only to -1.68 V. The refresh gate's own clamp also loses charge during the pulse and ends 0.7 V below
-  the well.
-- None of the three beats the present ties in steady pumping. Any scheme that samples the terminal after its
-  plate has fallen misses the minimum, so the next attempt must either hold the transfer switch off until the
-  boost (a gate that rests below its source) and refresh inside that gap, or keep the well a set margin below the
-  cycle's minimum from a small pump of its own, with the oxide budgeted against that margin.
+  to -2.01 V (1.2035 us), x had risen to -1.76 V by the pulse, and the pulse took the well only to -1.68 V. The
+  refresh gate's own clamp also loses charge during the pulse and ends 0.7 V below the well.
+- With the swing ramped, each fall is still the whole present swing, and at small swings the ties gated by a
+  terminal or a boost near 0 V hold the well about a threshold above the last fall's low level (tt, 0.58 us:
+  y fell to -0.75 V with the last switch's well at -0.14 V).
+- None of the three new schemes beats the present ties in steady pumping. Any scheme that samples the terminal
+  after its plate has fallen misses the minimum, so a next attempt must either hold the transfer switch off until
+  the boost (a gate that rests below its source) and refresh inside that gap, or keep the well a set margin below
+  the cycle's minimum from a small pump of its own, with the oxide budgeted against that margin.
 
-No scheme is chosen yet, so nothing of this study is built into `cells/subpump.sp`, and no review of a chosen
-scheme has been made.
+The same bench with the deep n-well at VSS instead of VDDA, the boosts ramped with the plates, and the
+common-mode step taken over 550 ns (`python3 benches/stage/study.py --schemes s0 s0soft s3soft --dnw-vss
+--soft-boost --step-ns 550 --out build/stage_m`) shows which transients the present ties can carry:
+
+| Scheme | Power-up | First cycles | Steady | Step over 550 ns | OUT at -5.5 V |
+|---|---|---|---|---|---|
+| s0 | 0.24 / 0.28 / 0.20 | 0.65 / 0.78 / 0.55 | 0.27 / 0.23 / 0.33 | 0.34 / 0.31 / 0.33 | 0.70 / 0.81 / 0.60 |
+| s0soft | 0.24 / 0.28 / 0.20 | 0.58 / 0.67 / 0.49 | 0.28 / 0.23 / 0.33 | 0.34 / 0.31 / 0.33 | 0.64 / 0.77 / 0.55 |
+| s3soft | 0.07 / 0.07 / 0.06 | 0.73 / 0.81 / 0.66 | 0.72 / 0.75 / 0.66 | 0.74 / 0.81 / 0.67 | 0.76 / 0.85 / 0.68 |
+
+A deep n-well at VSS removes the power-up lift (0.20 to 0.28 V, against 0.48 to 0.73 V), and a walked join
+brings the step to 0.31 to 0.34 V, close to the steady figure. The first cycles and a start against -5.5 V stay at
+0.49 to 0.81 V: the last switch's well has no tie to a stiff OUT that is below it. A deep n-well at VSS also puts
+every p-well's junction to it at risk wherever a well rises above ground, and the extraction gives no p-well to
+deep n-well diode for `meas/soa.py` to read, so neither change is built. No scheme is chosen yet, nothing of this
+study is built into `cells/subpump.sp`, and no review of a chosen scheme has been made.
 
 ## MIM voltage
 
