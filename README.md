@@ -80,9 +80,10 @@ netlist and the saved node voltages. The specification's rows hold the first two
 The `precharged` bench enables the macro with VNEG held at -5.5 V (deep) or -2.75 V (shallow) through 200 Ohm, and
 drops EN 0.2 us into a discharge from -5.0 V, with rows for READY, the band and the three ratings.
 
-The pump core does not yet meet these ratings, as `signoff/pending` lists: its p-wells forward-bias at starts,
-joins and hand-overs, the caps of the output stages carry up to 8.75 V, and a start against a precharged VNEG puts
-8.5 V across an output-stage oxide. `benches/stage/study.py` compares well schemes on one pump stage; its figures
+Every MIM stays within 5.0 V in every whole-circuit run (4.59 V worst, ff_hot), since each capacitor that can see
+more is a stacked series pair. The pump core does not yet meet the other two ratings, as `signoff/pending` lists:
+its p-wells forward-bias by up to 0.97 V at starts, joins, mode changes and hand-overs, and a start against a
+precharged VNEG puts up to 8.7 V across an output-stage oxide. `benches/stage/study.py` compares well schemes on one pump stage; its figures
 are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S10).
 
 ## Model
@@ -141,31 +142,31 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 |---|---|---|---|---|---|---|
 | function_tt | at least 5, at most 5 |  | 5 | 5 (tt) | 0 | met on the schematic |
 | function | at least 5, at most 5 |  | 5 | 5 (tt) | 0 | met on the schematic |
-| series_min | at least -5.25, at most -4.75 | V | -5.044 | -5.046 (ff_hot iload=10u) | 0.204 | met on the schematic |
-| series_max | at least -5.25, at most -4.75 | V | -4.965 | -4.9639 (ss_cold iload=10u) | 0.2139 | met on the schematic |
-| parallel_min | at least -2.8, at most -2.2 | V | -2.72, -2.693 | -2.7296 (ff_hot iload=10u) | 0.0704 | met on the schematic |
-| parallel_max | at least -2.8, at most -2.2 | V | -2.536, -2.48 | -2.445 (ff_hot iload=100u) | 0.245 | met on the schematic |
-| wake | at most 10 | us | 4.45 | 4.5518 (ss_cold iload=10u) | 5.448 | met on the schematic |
-| pdown | at most 2 | us | 0.4062 | 0.45796 (ff_hot) | 1.542 | met on the schematic |
-| soa_fwd_sequence | at most 0.3 | V | 0.7872 | 0.8809 (ss_cold) | -0.5809 | missed on the schematic |
-| soa_gox_sequence | at most 5.5 | V | 5.465 | 5.4648 (tt) | 0.0352 | met on the schematic |
-| soa_fwd_wake | at most 0.3 | V | 0.7002 | 0.8028 (ss_cold iload=10u) | -0.5028 | missed on the schematic |
-| soa_gox_wake | at most 5.5 | V | 4.864 | 4.8643 (tt iload=10u) | 0.6357 | met on the schematic |
-| soa_fwd_series | at most 0.3 | V | 0.7002 | 0.8083 (ss_cold iload=10u) | -0.5083 | missed on the schematic |
-| soa_gox_series | at most 5.5 | V | 5.06 | 5.0602 (tt iload=10u) | 0.4398 | met on the schematic |
-| soa_fwd_parallel | at most 0.3 | V | 0.6982, 0.6958 | 0.8232 (ss_cold iload=10u) | -0.5232 | missed on the schematic |
-| soa_gox_parallel | at most 5.5 | V | 4.802, 4.709 | 4.8477 (ff_hot iload=10u) | 0.6523 | met on the schematic |
-| soa_fwd_pdown | at most 0.3 | V | 0.7221 | 0.8165 (ss_cold) | -0.5165 | missed on the schematic |
-| soa_gox_pdown | at most 5.5 | V | 5.237 | 5.2372 (tt) | 0.2628 | met on the schematic |
-| soa_fwd_standby | at most 0.3 | V | 0.5703 | 0.7366 (ss_cold) | -0.4366 | missed on the schematic |
-| soa_gox_standby | at most 5.5 | V | 3.321 | 3.6059 (ff_hot) | 1.894 | met on the schematic |
-| standby | at most 1 | uA | 0.004995 | 0.09668 (ss_cold) | 0.9033 | met on the schematic |
-| idd_parallel | at most 2 | mA | 0.6412 | 0.64123 (tt iload=100u) | 1.359 | met on the schematic |
-| series_mc_min | at least -5.25, at most -4.75 | V | -5.05, -5.034, -5.05, -5.02, -5.033, -5.018, -5.043, -5.046 | -5.0502 (tt iload=10u sample 1) | 0.1998 | met on the schematic |
-| series_mc_max | at least -5.25, at most -4.75 | V | -4.973, -4.964, -4.971, -4.947, -4.963, -4.94, -4.972, -4.968 | -4.9396 (tt iload=10u sample 6) | 0.1896 | met on the schematic |
-| parallel_mc_min | at least -2.8, at most -2.2 | V | -2.694, -2.733, -2.691, -2.709, -2.682, -2.719, -2.722, -2.735, -2.696, -2.711, -2.699, -2.69, -2.694, -2.701, -2.698, -2.699 | -2.7347 (tt iload=10u sample 8) | 0.0653 | met on the schematic |
-| parallel_mc_max | at least -2.8, at most -2.2 | V | -2.509, -2.545, -2.511, -2.509, -2.501, -2.536, -2.5, -2.512, -2.463, -2.484, -2.467, -2.47, -2.46, -2.469, -2.483, -2.456 | -2.5453 (tt iload=10u sample 2) | 0.2547 | met on the schematic |
-| model_wake | at most 15 | % | 6.986 | 7.9601 (ss_cold) | 7.04 | met on the schematic |
+| series_min | at least -5.25, at most -4.75 | V | -5.054 | -5.0544 (tt iload=10u) | 0.1956 | met on the schematic |
+| series_max | at least -5.25, at most -4.75 | V | -4.974 | -4.9693 (ff_hot iload=10u) | 0.2193 | met on the schematic |
+| parallel_min | at least -2.8, at most -2.2 | V | -2.739, -2.708 | -2.7393 (tt iload=10u) | 0.0607 | met on the schematic |
+| parallel_max | at least -2.8, at most -2.2 | V | -2.535, -2.474 | -2.566 (ss_cold iload=10u) | 0.234 | met on the schematic |
+| wake | at most 10 | us | 4.452 | 4.5512 (ss_cold iload=10u) | 5.449 | met on the schematic |
+| pdown | at most 2 | us | 0.4063 | 0.45741 (ff_hot) | 1.543 | met on the schematic |
+| soa_fwd_sequence | at most 0.3 | V | 0.9676 | 0.9676 (tt) | -0.6676 | missed on the schematic |
+| soa_gox_sequence | at most 5.5 | V | 5.452 | 5.452 (tt) | 0.048 | met on the schematic |
+| soa_fwd_wake | at most 0.3 | V | 0.6977 | 0.8096 (ss_cold iload=10u) | -0.5096 | missed on the schematic |
+| soa_gox_wake | at most 5.5 | V | 4.856 | 4.8564 (tt iload=10u) | 0.6436 | met on the schematic |
+| soa_fwd_series | at most 0.3 | V | 0.6983 | 0.8121 (ss_cold iload=10u) | -0.5121 | missed on the schematic |
+| soa_gox_series | at most 5.5 | V | 5.069 | 5.0694 (tt iload=10u) | 0.4306 | met on the schematic |
+| soa_fwd_parallel | at most 0.3 | V | 0.7049, 0.703 | 0.8082 (ss_cold iload=10u) | -0.5082 | missed on the schematic |
+| soa_gox_parallel | at most 5.5 | V | 4.734, 4.731 | 4.8659 (ss_cold iload=100u) | 0.6341 | met on the schematic |
+| soa_fwd_pdown | at most 0.3 | V | 0.7242 | 0.8247 (ss_cold) | -0.5247 | missed on the schematic |
+| soa_gox_pdown | at most 5.5 | V | 5.237 | 5.2374 (tt) | 0.2626 | met on the schematic |
+| soa_fwd_standby | at most 0.3 | V | 0.5719 | 0.7221 (ss_cold) | -0.4221 | missed on the schematic |
+| soa_gox_standby | at most 5.5 | V | 3.301 | 3.6059 (ff_hot) | 1.894 | met on the schematic |
+| standby | at most 1 | uA | 0.004841 | 0.095107 (ss_cold) | 0.9049 | met on the schematic |
+| idd_parallel | at most 2 | mA | 0.6534 | 0.65344 (tt iload=100u) | 1.347 | met on the schematic |
+| series_mc_min | at least -5.25, at most -4.75 | V | -5.062, -5.061, -5.055, -5.042, -5.056, -5.037, -5.048, -5.048 | -5.0619 (tt iload=10u sample 1) | 0.1881 | met on the schematic |
+| series_mc_max | at least -5.25, at most -4.75 | V | -4.979, -4.983, -4.977, -4.966, -4.976, -4.958, -4.968, -4.976 | -4.9582 (tt iload=10u sample 6) | 0.2082 | met on the schematic |
+| parallel_mc_min | at least -2.8, at most -2.2 | V | -2.716, -2.723, -2.753, -2.723, -2.737, -2.751, -2.754, -2.717, -2.71, -2.701, -2.713, -2.709, -2.705, -2.711, -2.714, -2.677 | -2.7538 (tt iload=10u sample 7) | 0.0462 | met on the schematic |
+| parallel_mc_max | at least -2.8, at most -2.2 | V | -2.544, -2.501, -2.507, -2.548, -2.506, -2.508, -2.561, -2.52, -2.478, -2.476, -2.485, -2.474, -2.482, -2.487, -2.485, -2.458 | -2.5607 (tt iload=10u sample 7) | 0.2393 | met on the schematic |
+| model_wake | at most 15 | % | 4.766 | 9.0469 (ss_cold) | 5.953 | met on the schematic |
 | seq_bench | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
 | seq_reset | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
 | flow_route | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
@@ -174,39 +175,53 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | flow_setup_fast | at least 0 | ns | 38.66 | 38.662 (tt) | 38.66 | met |
 | flow_hold_fast | at least 0 | ns | 0.1059 | 0.1059 (tt) | 0.1059 | met |
 | flow_derate | at least 5 | % | 5 | 5 (tt) | 0 | met |
-| parallel_150u_min | at least -2.8, at most -2.2 | V | -2.677 | -2.6961 (ss_cold iload=150u) | 0.1039 | met on the schematic (stretch) |
-| parallel_150u_max | at least -2.8, at most -2.2 | V | -2.429 | -2.4291 (tt iload=150u) | 0.2291 | met on the schematic (stretch) |
-| wake_5us | at most 5 | us | 4.45 | 4.5518 (ss_cold iload=10u) | 0.4482 | met on the schematic (stretch) |
-| soa_fwd_wake_shallow | at most 0.3 | V | 0.6907, 0.6776 | 0.8157 (ss_cold iload=100u) | -0.5157 | missed on the schematic |
-| soa_gox_wake_shallow | at most 5.5 | V | 4.637, 4.569 | 4.7232 (ss_cold iload=10u) | 0.7768 | met on the schematic |
-| rewake | at most -1.5 | V | -2.788 | -2.7232 (ff_hot) | 1.223 | met on the schematic |
-| wake_shallow | at most 10 | us | 2.026, 6.1 | 7.5489 (ff_hot iload=100u) | 2.451 | met on the schematic |
+| parallel_150u_min | at least -2.8, at most -2.2 | V | -2.691 | -2.6912 (tt iload=150u) | 0.1088 | met on the schematic (stretch) |
+| parallel_150u_max | at least -2.8, at most -2.2 | V | -2.459 | -2.4593 (tt iload=150u) | 0.2593 | met on the schematic (stretch) |
+| wake_5us | at most 5 | us | 4.452 | 4.5512 (ss_cold iload=10u) | 0.4488 | met on the schematic (stretch) |
+| soa_fwd_wake_shallow | at most 0.3 | V | 0.7046, 0.6774 | 0.8076 (ss_cold iload=100u) | -0.5076 | missed on the schematic |
+| soa_gox_wake_shallow | at most 5.5 | V | 4.512, 4.529 | 4.6641 (ss_cold iload=10u) | 0.8359 | met on the schematic |
+| rewake | at most -1.5 | V | -2.779 | -2.6856 (ss_cold) | 1.186 | met on the schematic |
+| wake_shallow | at most 10 | us | 2.678, 6.275 | 7.7003 (ff_hot iload=100u) | 2.3 | met on the schematic |
 | series_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
-| parallel_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
-| modechange_min | at least -5.25, at most -4.75 | V | -5.048 | -5.0514 (ss_cold) | 0.1986 | met on the schematic |
-| modechange_max | at least -5.25, at most -4.75 | V | -4.972 | -4.873 (ss_cold) | 0.123 | met on the schematic |
+| parallel_window | at least 4 |  | 5 | 4 (ss_cold iload=10u) | 0 | met on the schematic |
+| modechange_min | at least -5.25, at most -4.75 | V | -5.05 | -5.0567 (ss_cold) | 0.1933 | met on the schematic |
+| modechange_max | at least -5.25, at most -4.75 | V | -4.985 | -4.8582 (ss_cold) | 0.1082 | met on the schematic |
 | modechange_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
-| soa_fwd_modechange | at most 0.3 | V | 0.7473 | 0.84 (ss_cold) | -0.54 | missed on the schematic |
-| soa_gox_modechange | at most 5.5 | V | 5.328 | 5.3683 (ss_cold) | 0.1317 | met on the schematic |
-| misuse_vneg | at least -5.25 | V | -5.034 | -5.0381 (ff_hot) | 0.2119 | met on the schematic |
+| soa_fwd_modechange | at most 0.3 | V | 0.7487 | 0.8376 (ss_cold) | -0.5376 | missed on the schematic |
+| soa_gox_modechange | at most 5.5 | V | 5.319 | 5.3853 (ss_cold) | 0.1147 | met on the schematic |
+| misuse_vneg | at least -5.25 | V | -5.039 | -5.0398 (ff_hot) | 0.2102 | met on the schematic |
 | misuse_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
 | misuse_recovers | at least 1, at most 1 |  | 1 | 1 (tt) | 0 | met on the schematic |
-| misuse_ready_drop | at most 300 | ns | 162.6 | 162.7 (ff_hot) | 137.3 | met on the schematic |
-| soa_fwd_misuse | at most 0.3 | V | 0.7468 | 0.829 (ss_cold) | -0.529 | missed on the schematic |
-| soa_gox_misuse | at most 5.5 | V | 5.323 | 5.3274 (ss_cold) | 0.1726 | met on the schematic |
-| model_series | at least -5.25, at most -4.75 | V | -5.014 | -5.0139 (tt) | 0.2361 | met on the schematic |
+| misuse_ready_drop | at most 300 | ns | 162.6 | 162.73 (ss_cold) | 137.3 | met on the schematic |
+| soa_fwd_misuse | at most 0.3 | V | 0.7322 | 0.8398 (ss_cold) | -0.5398 | missed on the schematic |
+| soa_gox_misuse | at most 5.5 | V | 5.328 | 5.3621 (ss_cold) | 0.1379 | met on the schematic |
+| mim_sequence | at most 5 | V | 4.396 | 4.587 (ff_hot) | 0.413 | met on the schematic |
+| mim_wake | at most 5 | V | 4.303 | 4.4871 (ff_hot iload=10u) | 0.5129 | met on the schematic |
+| mim_series | at most 5 | V | 4.39 | 4.5853 (ff_hot iload=10u) | 0.4147 | met on the schematic |
+| mim_parallel | at most 5 | V | 3.534, 3.534 | 3.8573 (ff_hot iload=10u) | 1.143 | met on the schematic |
+| mim_pdown | at most 5 | V | 4.332 | 4.5223 (ff_hot) | 0.4777 | met on the schematic |
+| mim_standby | at most 5 | V | 3.301 | 3.601 (ff_hot) | 1.399 | met on the schematic |
+| mim_wake_shallow | at most 5 | V | 3.534, 3.518 | 3.8964 (ff_hot iload=100u) | 1.104 | met on the schematic |
+| mim_modechange | at most 5 | V | 4.392 | 4.5865 (ff_hot) | 0.4135 | met on the schematic |
+| mim_misuse | at most 5 | V | 4.383 | 4.5822 (ff_hot) | 0.4178 | met on the schematic |
+| precharged_recovers | at least 1, at most 1 |  | 1, 1, 1 | 1 (tt case=1) | 0 | met on the schematic |
+| precharged_ready | at least 0, at most 0 |  | 0, 0, 0 | 0 (tt case=1) | 0 | met on the schematic |
+| precharged_fwd | at most 0.3 | V | 0.7723, 0.7212, 0.7721 | 0.8734 (ss_cold case=3) | -0.5734 | missed on the schematic |
+| precharged_gox | at most 5.5 | V | 8.519, 5.525, 8.031 | 8.6569 (ff_hot case=1) | -3.157 | missed on the schematic |
+| precharged_mim | at most 5 | V | 4.376, 3.506, 4.387 | 4.5808 (ff_hot case=3) | 0.4192 | met on the schematic |
+| model_series | at least -5.25, at most -4.75 | V | -5.013 | -5.0141 (ff_hot) | 0.2359 | met on the schematic |
 
-Generated by `scripts/results_table.py` from the `.ci/run` of commit 0e56fc8 on a clean clone with an empty HOME
-(2026-12-24, 39 min); its last line for negpump: SIGNOFF OPEN. The table it gives is the same, figure for figure, as
-that of the run of commit ae64a36, which the datasheet names. Its planted faults were both caught (faults: 2 of 2).
+Generated by `scripts/results_table.py` from the `.ci/run` of commit fbce15b on a clean clone with an empty HOME
+(2026-12-24, 61 min); its last line for negpump: SIGNOFF OPEN. Its planted faults were all caught (negpump 2 of 2,
+subpump 2 of 2). The later commits change documents and the one-stage study only.
 
 The same run judged the drawn cells:
 
 | Configuration | Row | tt | ss_cold | ff_hot | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| `signoff/subpump.toml` | subpump_iout (uA) | 141.1 | 138.1 | 141.1 | at least 100 | SIGNOFF OPEN: met, open while the bench's clock generator and level shifter are not drawn |
-| `signoff/modesw.toml` | modesw_ron_par (Ohm) | 65.4 | 54.2 | 74.6 | at most 200 | SIGNOFF PASS |
-| `signoff/modesw.toml` | modesw_ron_ser (Ohm) | 67.0 | 55.7 | 76.1 | at most 200 | SIGNOFF PASS |
+| `signoff/subpump.toml` | subpump_iout (uA) | 139.9 | 136.9 | 139.7 | at least 100 | SIGNOFF OPEN: met, open while the bench's clock generator and level shifter are not drawn |
+| `signoff/modesw.toml` | modesw_ron_par (Ohm) | 62.5 | 50.1 | 73.4 | at most 200 | SIGNOFF PASS |
+| `signoff/modesw.toml` | modesw_ron_ser (Ohm) | 67.0 | 55.7 | 76.0 | at most 200 | SIGNOFF PASS |
 
 ## Building and testing
 

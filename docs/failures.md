@@ -448,3 +448,15 @@ benches then failed in their post script, since the extracted middle nodes had g
 node list, written from the schematic, did not hold; each pair's middle node is now labelled with its schematic
 name. `subpump` grew from 14761 to 22993 um2 and `modesw` from 7362 to 11191 um2, and `subpump_iout` went from
 138.1 to 141.1 uA to 136.9 to 140.0 uA (`signoff run signoff/subpump.toml`).
+
+The clean-clone `.ci/run` of commit fbce15b met every `mim_*` row and `precharged_mim` at every corner (4.59 V
+worst, the cap from B's output-stage well to its boost line at ff_hot), but the sequence bench's forward bias at tt
+rose from 0.787 V to 0.968 V: at the change from shallow to deep mode (12.513 us) every mode switch opens, and
+NB jumps from 0 to +0.94 V within 10 ns while NA falls 0.6 V, which forward-biases the ground switch's drain
+(`xdut.xsw.x1`) into its n-well at VSS. The same deck with the mode switches of commit f136707 (their single MIM
+tanks) and everything else of fbce15b gave 0.787 V at tt, on the parallel drive's hold diode as before, and 4.83 V
+on a tank cap (`signoff sim signoff/negpump.toml sequence --corner tt --samples 0` in a worktree). So the jump
+comes with the redrawn mode switches. Their extraction gives NB 51 fF to VSS of wiring where the old one gave
+132 fF, and 20 fF to each tank pair's middle node; why that lets NB jump is not found yet. The row was already
+open; the series-pair tanks stay, since single MIM tanks carry VNEG (5.5 V) when the macro starts against a
+precharged VNEG.
