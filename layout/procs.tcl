@@ -43,15 +43,6 @@ proc diffright {l nf} {
     return [expr {0.525 + $nf * ($l + 0.29) + 0.29}]
 }
 
-# one MIM unit from the kit's generator; top plate and bottom contact strip on metal4
-proc mim {name x y w l} {
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $w
-    dict set p l $l
-    box values $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
-}
-
 # track heights of a row, from its device origin; the top tracks start topbase above it, clear of the devices
 set topbase 7.6
 set toptrack [dict create a 7.6 b 8.3 g 9.0 w 9.7]
