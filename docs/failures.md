@@ -447,7 +447,7 @@ units 21.5 um (18 um in `modesw`) apart and vias on the bottom plate's contact e
 benches then failed in their post script, since the extracted middle nodes had generated names that the saved
 node list, written from the schematic, did not hold; each pair's middle node is now labelled with its schematic
 name. `subpump` grew from 14761 to 22993 um2 and `modesw` from 7362 to 11191 um2, and `subpump_iout` went from
-138.1 to 141.1 uA to 136.9 to 140.0 uA (`signoff run signoff/subpump.toml`).
+138.1 to 141.1 uA to 136.9 to 139.9 uA (`signoff run signoff/subpump.toml`).
 
 The clean-clone `.ci/run` of commit fbce15b met every `mim_*` row and `precharged_mim` at every corner (4.59 V
 worst, the cap from B's output-stage well to its boost line at ff_hot), but the sequence bench's forward bias at tt
