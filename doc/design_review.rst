@@ -288,11 +288,12 @@ Two more findings
      - Windows of at least four cycles, printed by the benches.
      - rows ``series_window``, ``parallel_window``
 
-Device ratings in every state (S1 to S10)
+Device ratings in every state (S1 to S11)
 -----------------------------------------
 
-A later reading of the drawn core against the ratings found ten cases. The one-stage well study and its figures
-are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9 is closed; the others are open. The last
+A later reading of the drawn core against the ratings found ten cases, and a run at 3.6 V found S11. The one-stage
+well study and its figures are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9 and S11 are closed;
+the others are open. The last
 column names the rows and runs that show each one, and every row of an open case is in ``signoff/pending``.
 
 .. list-table::
@@ -375,3 +376,9 @@ column names the rows and runs that show each one, and every row of an open case
      - Open.
      - ``precharged_*`` rows (bench ``precharged``: -5.5 V deep, -2.75 V shallow, EN back 0.2 us into a
        discharge from -5.0 V)
+   * - S11
+     - Deep-to-shallow change: the parallel switch closed with VNEG still deep, and sub-pump A's last node, resting
+       0.93 VDDA above NA, put 5.87 V on an oxide (ss, 3.6 V, -40 C).
+     - high
+     - Parallel switches close after the lift.
+     - ``soa_gox_to_shallow``; seqbench

@@ -78,12 +78,16 @@ voltage and voltage across any MIM capacitor of the run, with the device and the
 netlist and the saved node voltages. The specification's rows hold the first two to 0.3 V and 5.5 V; the project's
 `mim_*` rows hold the third to the kit's 0 to 5.0 V on every whole-circuit bench, and the block benches print it.
 The `precharged` bench enables the macro with VNEG held at -5.5 V (deep) or -2.75 V (shallow) through 200 Ohm, and
-drops EN 0.2 us into a discharge from -5.0 V, with rows for READY, the band and the three ratings.
+drops EN 0.2 us into a discharge from -5.0 V, with rows for READY, the band and the three ratings. The `to_shallow`
+bench wakes in deep mode at VDDA 3.6 V and drops DEEP at the first rest at the deep trip in which sub-pump A's last
+node sits 0.7 VDDA or more above NA, the state that a burst ending in a phase-1 pulse leaves, with rows for the
+three ratings, READY and the shallow band.
 
 Every MIM stays within 5.0 V in every whole-circuit run (4.59 V worst, ff_hot), since each capacitor that can see
 more is a stacked series pair. The pump core does not yet meet the other two ratings, as `signoff/pending` lists:
-its p-wells forward-bias by up to 0.97 V at starts, joins, mode changes and hand-overs, and a start against a
-precharged VNEG puts up to 8.7 V across an output-stage oxide. `benches/stage/study.py` compares well schemes on one pump stage; its figures
+its p-wells forward-bias by up to 0.97 V at starts, joins, mode changes and hand-overs, a start against a
+precharged VNEG puts up to 8.7 V across an output-stage oxide, and at VDDA 3.6 V a power-down from a phase-1 rest
+of sub-pump A puts up to 5.8 V on one (by-hand runs, `docs/failures.md`). `benches/stage/study.py` compares well schemes on one pump stage; its figures
 are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S10).
 
 ## Model
@@ -109,7 +113,7 @@ as make targets (`make model-records`), with each corner's parameters from a nam
 ## Sequencer logic
 
 `benches/seqbench.sv` is a self-checking testbench of the sequencer around the model: a wake in each mode, both
-mode changes, power-down with CLK stopped at the instant EN falls, a second wake, EN pulses shorter than a clock
+mode changes with the parallel switches open until the lift has ended, power-down with CLK stopped at the instant EN falls, a second wake, EN pulses shorter than a clock
 period, DEEP changing during the wake and the lift, the settling mask, the lift's overshoot, and a reference that
 never arrives, then arrives late and is lost. `benches/seq_reset.sv` starts every flop unknown, drops EN with no
 clock, then releases it, and counts the outputs that are ever unknown after that. `flow/run.py` takes `rtl/seq.sv`

@@ -72,10 +72,11 @@ starts sub-pump A alone, joined to VNEG through the parallel switch. Once VNEG p
 while the divider settles, and sub-pump B then joins: in series for deep mode, in parallel for shallow mode. READY
 rises on the first comparator cycle that finds VNEG at its trip, with VNEG in the band.
 
-You can change DEEP at any time. READY falls within four clock cycles of the change, every switch opens for seven
-cycles, and the new mode's switches close. From deep to shallow, the lift branch of the discharge block pulls VNEG
-up, gated by the comparator, until it crosses the shallow trip; from shallow to deep, the chain pumps down. READY
-rises again once VNEG is in the new band.
+You can change DEEP at any time. READY falls within four clock cycles of the change, and every switch opens for
+seven cycles while the divider settles. From shallow to deep, the series switch then closes and the chain pumps
+down. From deep to shallow, the lift branch of the discharge block first pulls VNEG up, gated by the comparator,
+until it crosses the shallow trip, and only then do the parallel switches close, so that sub-pump A never joins a
+VNEG below its own output. READY rises again once VNEG is in the new band.
 
 Drop EN to power down. The sequencer resets at once, with or without CLK, so you may stop CLK at the same edge.
 The discharge switch pulls VNEG and the pump's inner nodes to ground within the time given below, and the macro
@@ -204,6 +205,9 @@ The following are not met, and each stands as an open row in `signoff/pending` w
 - Gate oxide at a start with VNEG already negative. Enabled with VNEG held at -5.5 V, sub-pump B's output stage,
   which rests at its plate level, carries up to 8.7 V of oxide (`precharged` bench). Do not enable the macro
   before VNEG has been discharged.
+- Gate oxide at power-down from a phase-1 rest. At VDDA 3.6 V, dropping EN while sub-pump A rests after a
+  phase-1 pulse puts up to 5.8 V on its output stage's oxide (by-hand runs at ss and -40 C, `docs/failures.md`),
+  because standby closes the parallel switch at once and drags NA to VNEG.
 - Level-shifter band. The negative level shifters do not flip between -1.5 and -2.0 V at ss_cold, so the wake trip,
   where sub-pump B joins, sits at -2.13 V rather than near -1.5 V. Every wake time is met with it.
 - The sub-pump's own sign-off (`signoff/subpump.toml`) stays open although its row is met at every corner, because

@@ -460,3 +460,42 @@ comes with the redrawn mode switches. Their extraction gives NB 51 fF to VSS of 
 132 fF, and 20 fF to each tank pair's middle node; why that lets NB jump is not found yet. The row was already
 open; the series-pair tanks stay, since single MIM tanks carry VNEG (5.5 V) when the macro starts against a
 precharged VNEG.
+
+## Gate oxide at the change from deep to shallow mode
+
+At a change from deep to shallow mode the sequencer went from run to settle with the parallel switch closed at
+once, while VNEG still sat at the deep level. NA (sub-pump A's output, about -2.28 V in deep mode) then fell to
+VNEG within a few nanoseconds. Whenever the comparator had last stopped the pump after a phase-1 pulse, A's last
+stage node n3 rests about 0.93 VDDA above the old NA, and it cannot follow NA down, because the output switch's
+gate follows OUT. Its oxide then carries about 0.93 VDDA + |VNEG| - |NA|, until the lift ends. The parallel switch
+reopened for the lift and closed again at its end.
+
+The sign-off corners did not show it, because the rest state depends on the comparator and only ff_hot runs at
+3.6 V. The bench `to_shallow` wakes in deep mode at VDDA 3.6 V, 10 uA and 100 pF, and drops DEEP at the first
+rest at the deep trip in which n3 sits 0.7 VDDA or more above NA, held for 60 ns (at ff_hot every burst ended
+after a phase-2 pulse, so DEEP falls at the first rest after 6 us). A first version precharged VNEG with a current
+source as the series bench does; the source stayed on in shallow mode and held VNEG at -3.7 V, and with it every
+deep stop at ss_cold followed a phase-2 pulse, so the bench wakes from zero. With the sequencer as it was
+(`signoff sim signoff/negpump.toml to_shallow --corner C --samples 0 --at vdd=3.6`):
+
+| Corner, VDDA 3.6 V | Change at | n3 - NA at the change | Gate oxide | Device | Forward bias |
+|---|---|---|---|---|---|
+| ss_cold | 4.20 us | 3.38 V | 5.870 V | `xdut.xa.x67` at 4.32 us | 0.894 V |
+| tt | 4.55 us | 3.28 V | 5.655 V | `xdut.xa.x67` at 4.67 us | 0.808 V |
+| ff_hot | 6.17 us | 0.33 V | 5.280 V | `xdut.xsw.x0` at 6.32 us | 0.721 V |
+
+The parallel switch now stays open through the settling after deep mode and closes only at the end of the lift,
+when VNEG has reached the shallow trip; after the wake it stays closed as before, since VNEG then sits at the
+wake trip. A flop records whether the settling was entered from the wake. The same runs then gave 5.173, 5.042 and
+5.052 V of oxide (ss_cold, tt, ff_hot), the worst no longer in sub-pump A, and 0.892, 0.811 and 0.721 V of
+forward bias, on the parallel drive's hold diode as the lift ends, as before. READY comes 0.3 to 0.4 us later
+after the change, because the parallel drive's clamp current no longer helps the lift through the settling. The
+sequence bench's forward bias at tt went from 0.968 to 0.803 V, and its oxide at tt from 5.452 to 5.431 V, now at
+power-down (see below).
+
+The same mechanism acts at power-down, which this change does not touch: EN low resets the sequencer to standby,
+where the parallel switch rests closed, so NA is dragged to VNEG while the discharge starts. The sequence bench at
+tt reads 5.431 V on `xdut.xa.x67` at 16.009 us, 9 ns after EN falls. The `to_shallow` deck run by hand with EN
+falling in place of DEEP, at the same instants and rest states (VDDA 3.6 V, new sequencer), gave 5.810 V at
+ss_cold and 5.683 V at tt on `xdut.xa.x67`, and 5.269 V at ff_hot (phase-2 rest). It is open (`pdown_rest_gox` in
+`signoff/pending`); no bench row holds it yet.
