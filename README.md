@@ -85,10 +85,10 @@ three ratings, READY and the shallow band.
 
 Every MIM stays within 5.0 V in every whole-circuit run (4.59 V worst, ff_hot), since each capacitor that can see
 more is a stacked series pair. The pump core does not yet meet the other two ratings, as `signoff/pending` lists:
-its p-wells forward-bias by up to 0.97 V at starts, joins, mode changes and hand-overs, a start against a
+its p-wells forward-bias by up to 0.89 V at starts, joins, mode changes and hand-overs, a start against a
 precharged VNEG puts up to 8.7 V across an output-stage oxide, and at VDDA 3.6 V a power-down from a phase-1 rest
 of sub-pump A puts up to 5.8 V on one (by-hand runs, `docs/failures.md`). `benches/stage/study.py` compares well schemes on one pump stage; its figures
-are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S10).
+are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S11).
 
 ## Model
 
@@ -152,8 +152,8 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | parallel_max | at least -2.8, at most -2.2 | V | -2.535, -2.474 | -2.566 (ss_cold iload=10u) | 0.234 | met on the schematic |
 | wake | at most 10 | us | 4.452 | 4.5512 (ss_cold iload=10u) | 5.449 | met on the schematic |
 | pdown | at most 2 | us | 0.4063 | 0.45741 (ff_hot) | 1.543 | met on the schematic |
-| soa_fwd_sequence | at most 0.3 | V | 0.9676 | 0.9676 (tt) | -0.6676 | missed on the schematic |
-| soa_gox_sequence | at most 5.5 | V | 5.452 | 5.452 (tt) | 0.048 | met on the schematic |
+| soa_fwd_sequence | at most 0.3 | V | 0.8025 | 0.8926 (ss_cold) | -0.5926 | missed on the schematic |
+| soa_gox_sequence | at most 5.5 | V | 5.431 | 5.4314 (tt) | 0.0686 | met on the schematic |
 | soa_fwd_wake | at most 0.3 | V | 0.6977 | 0.8096 (ss_cold iload=10u) | -0.5096 | missed on the schematic |
 | soa_gox_wake | at most 5.5 | V | 4.856 | 4.8564 (tt iload=10u) | 0.6436 | met on the schematic |
 | soa_fwd_series | at most 0.3 | V | 0.6983 | 0.8121 (ss_cold iload=10u) | -0.5121 | missed on the schematic |
@@ -163,8 +163,8 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | soa_fwd_pdown | at most 0.3 | V | 0.7242 | 0.8247 (ss_cold) | -0.5247 | missed on the schematic |
 | soa_gox_pdown | at most 5.5 | V | 5.237 | 5.2374 (tt) | 0.2626 | met on the schematic |
 | soa_fwd_standby | at most 0.3 | V | 0.5719 | 0.7221 (ss_cold) | -0.4221 | missed on the schematic |
-| soa_gox_standby | at most 5.5 | V | 3.301 | 3.6059 (ff_hot) | 1.894 | met on the schematic |
-| standby | at most 1 | uA | 0.004841 | 0.095107 (ss_cold) | 0.9049 | met on the schematic |
+| soa_gox_standby | at most 5.5 | V | 3.328 | 3.6059 (ff_hot) | 1.894 | met on the schematic |
+| standby | at most 1 | uA | 0.004842 | 0.094911 (ss_cold) | 0.9051 | met on the schematic |
 | idd_parallel | at most 2 | mA | 0.6534 | 0.65344 (tt iload=100u) | 1.347 | met on the schematic |
 | series_mc_min | at least -5.25, at most -4.75 | V | -5.062, -5.061, -5.055, -5.042, -5.056, -5.037, -5.048, -5.048 | -5.0619 (tt iload=10u sample 1) | 0.1881 | met on the schematic |
 | series_mc_max | at least -5.25, at most -4.75 | V | -4.979, -4.983, -4.977, -4.966, -4.976, -4.958, -4.968, -4.976 | -4.9582 (tt iload=10u sample 6) | 0.2082 | met on the schematic |
@@ -174,37 +174,37 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | seq_bench | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
 | seq_reset | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
 | flow_route | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
-| flow_setup_slow | at least 0 | ns | 36.35 | 36.348 (tt) | 36.35 | met |
-| flow_hold_slow | at least 0 | ns | 0.8553 | 0.8553 (tt) | 0.8553 | met |
-| flow_setup_fast | at least 0 | ns | 38.66 | 38.662 (tt) | 38.66 | met |
-| flow_hold_fast | at least 0 | ns | 0.1059 | 0.1059 (tt) | 0.1059 | met |
+| flow_setup_slow | at least 0 | ns | 36.37 | 36.369 (tt) | 36.37 | met |
+| flow_hold_slow | at least 0 | ns | 0.8423 | 0.8423 (tt) | 0.8423 | met |
+| flow_setup_fast | at least 0 | ns | 38.65 | 38.65 (tt) | 38.65 | met |
+| flow_hold_fast | at least 0 | ns | 0.1008 | 0.1008 (tt) | 0.1008 | met |
 | flow_derate | at least 5 | % | 5 | 5 (tt) | 0 | met |
 | parallel_150u_min | at least -2.8, at most -2.2 | V | -2.691 | -2.6912 (tt iload=150u) | 0.1088 | met on the schematic (stretch) |
 | parallel_150u_max | at least -2.8, at most -2.2 | V | -2.459 | -2.4593 (tt iload=150u) | 0.2593 | met on the schematic (stretch) |
 | wake_5us | at most 5 | us | 4.452 | 4.5512 (ss_cold iload=10u) | 0.4488 | met on the schematic (stretch) |
 | soa_fwd_wake_shallow | at most 0.3 | V | 0.7046, 0.6774 | 0.8076 (ss_cold iload=100u) | -0.5076 | missed on the schematic |
 | soa_gox_wake_shallow | at most 5.5 | V | 4.512, 4.529 | 4.6641 (ss_cold iload=10u) | 0.8359 | met on the schematic |
-| rewake | at most -1.5 | V | -2.779 | -2.6856 (ss_cold) | 1.186 | met on the schematic |
+| rewake | at most -1.5 | V | -2.777 | -2.6846 (ss_cold) | 1.185 | met on the schematic |
 | wake_shallow | at most 10 | us | 2.678, 6.275 | 7.7003 (ff_hot iload=100u) | 2.3 | met on the schematic |
 | series_window | at least 4 |  | 5 | 5 (tt iload=10u) | 1 | met on the schematic |
 | parallel_window | at least 4 |  | 5 | 4 (ss_cold iload=10u) | 0 | met on the schematic |
-| modechange_min | at least -5.25, at most -4.75 | V | -5.05 | -5.0567 (ss_cold) | 0.1933 | met on the schematic |
-| modechange_max | at least -5.25, at most -4.75 | V | -4.985 | -4.8582 (ss_cold) | 0.1082 | met on the schematic |
+| modechange_min | at least -5.25, at most -4.75 | V | -5.058 | -5.0579 (tt) | 0.1921 | met on the schematic |
+| modechange_max | at least -5.25, at most -4.75 | V | -4.982 | -4.8408 (ss_cold) | 0.0908 | met on the schematic |
 | modechange_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
-| soa_fwd_modechange | at most 0.3 | V | 0.7487 | 0.8376 (ss_cold) | -0.5376 | missed on the schematic |
-| soa_gox_modechange | at most 5.5 | V | 5.319 | 5.3853 (ss_cold) | 0.1147 | met on the schematic |
+| soa_fwd_modechange | at most 0.3 | V | 0.7211 | 0.8349 (ss_cold) | -0.5349 | missed on the schematic |
+| soa_gox_modechange | at most 5.5 | V | 5.289 | 5.2889 (tt) | 0.2111 | met on the schematic |
 | misuse_vneg | at least -5.25 | V | -5.039 | -5.0398 (ff_hot) | 0.2102 | met on the schematic |
 | misuse_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
 | misuse_recovers | at least 1, at most 1 |  | 1 | 1 (tt) | 0 | met on the schematic |
 | misuse_ready_drop | at most 300 | ns | 162.6 | 162.73 (ss_cold) | 137.3 | met on the schematic |
 | soa_fwd_misuse | at most 0.3 | V | 0.7322 | 0.8398 (ss_cold) | -0.5398 | missed on the schematic |
 | soa_gox_misuse | at most 5.5 | V | 5.328 | 5.3621 (ss_cold) | 0.1379 | met on the schematic |
-| mim_sequence | at most 5 | V | 4.396 | 4.587 (ff_hot) | 0.413 | met on the schematic |
+| mim_sequence | at most 5 | V | 4.393 | 4.587 (ff_hot) | 0.413 | met on the schematic |
 | mim_wake | at most 5 | V | 4.303 | 4.4871 (ff_hot iload=10u) | 0.5129 | met on the schematic |
 | mim_series | at most 5 | V | 4.39 | 4.5853 (ff_hot iload=10u) | 0.4147 | met on the schematic |
 | mim_parallel | at most 5 | V | 3.534, 3.534 | 3.8573 (ff_hot iload=10u) | 1.143 | met on the schematic |
 | mim_pdown | at most 5 | V | 4.332 | 4.5223 (ff_hot) | 0.4777 | met on the schematic |
-| mim_standby | at most 5 | V | 3.301 | 3.601 (ff_hot) | 1.399 | met on the schematic |
+| mim_standby | at most 5 | V | 3.314 | 3.601 (ff_hot) | 1.399 | met on the schematic |
 | mim_wake_shallow | at most 5 | V | 3.534, 3.518 | 3.8964 (ff_hot iload=100u) | 1.104 | met on the schematic |
 | mim_modechange | at most 5 | V | 4.392 | 4.5865 (ff_hot) | 0.4135 | met on the schematic |
 | mim_misuse | at most 5 | V | 4.383 | 4.5822 (ff_hot) | 0.4178 | met on the schematic |
@@ -214,10 +214,16 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | precharged_gox | at most 5.5 | V | 8.519, 5.525, 8.031 | 8.6569 (ff_hot case=1) | -3.157 | missed on the schematic |
 | precharged_mim | at most 5 | V | 4.376, 3.506, 4.387 | 4.5808 (ff_hot case=3) | 0.4192 | met on the schematic |
 | model_series | at least -5.25, at most -4.75 | V | -5.013 | -5.0141 (ff_hot) | 0.2359 | met on the schematic |
+| soa_gox_to_shallow | at most 5.5 | V | 5.042 | 5.1727 (ss_cold vdd=3.6) | 0.3273 | met on the schematic |
+| soa_fwd_to_shallow | at most 0.3 | V | 0.811 | 0.8921 (ss_cold vdd=3.6) | -0.5921 | missed on the schematic |
+| mim_to_shallow | at most 5 | V | 4.537 | 4.587 (ff_hot vdd=3.6) | 0.413 | met on the schematic |
+| to_shallow_ready | at least 0, at most 0 |  | 0 | 0 (tt vdd=3.6) | 0 | met on the schematic |
+| to_shallow_min | at least -2.8, at most -2.2 | V | -2.504 | -2.5484 (ss_cold vdd=3.6) | 0.2516 | met on the schematic |
+| to_shallow_max | at least -2.8, at most -2.2 | V | -2.42 | -2.3603 (ff_hot vdd=3.6) | 0.1603 | met on the schematic |
 
-Generated by `scripts/results_table.py` from the `.ci/run` of commit fbce15b on a clean clone with an empty HOME
-(2026-12-24, 61 min); its last line for negpump: SIGNOFF OPEN. Its planted faults were all caught (negpump 2 of 2,
-subpump 2 of 2). The later commits change documents, the one-stage study and an unused layout procedure. The clean-clone `.ci/run` of commit 96d209e (51 min) gave the same table, figure for figure.
+Generated by `scripts/results_table.py` from the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME
+(2026-12-25, 89 min); its last line for negpump: SIGNOFF OPEN. Its planted faults were all caught (negpump 2 of 2,
+subpump 2 of 2). The `to_shallow` rows run at VDDA 3.6 V at each corner (`vdd=3.6`).
 
 The same run judged the drawn cells:
 

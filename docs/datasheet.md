@@ -151,16 +151,17 @@ any run. `meas/soa.py` reads every device terminal of each whole-circuit run ove
 
 | Figure | Worst | Where | Run |
 |---|---|---|---|
-| Gate-oxide voltage | 5.452 V | sequence bench, tt: gate-drain of xdut.xa.x67 at 6.4191 us | the `.ci/run` of commit fbce15b on a clean clone with an empty HOME (2026-12-24) |
-| Gate-oxide voltage, enabled with VNEG precharged | 8.657 V | precharged bench, ff_hot, VNEG held at -5.5 V: gate-drain of xdut.xb.x67 at 0.1457 us | the `.ci/run` of commit fbce15b on a clean clone with an empty HOME (2026-12-24) |
-| Junction forward bias | 0.968 V | sequence bench, tt: drain-body of xdut.xsw.x1 (the ground switch) at 12.5214 us | the `.ci/run` of commit fbce15b on a clean clone with an empty HOME (2026-12-24) |
-| MIM capacitor voltage | 4.587 V | sequence bench, ff_hot: top-bottom of xdut.xb.x52 at 5.4993 us | the `.ci/run` of commit fbce15b on a clean clone with an empty HOME (2026-12-24) |
+| Gate-oxide voltage | 5.431 V | sequence bench, tt: gate-drain of xdut.xa.x67 at 16.0089 us, as EN falls | the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME (2026-12-25) |
+| Gate-oxide voltage, enabled with VNEG precharged | 8.657 V | precharged bench, ff_hot, VNEG held at -5.5 V: gate-drain of xdut.xb.x67 at 0.1457 us | the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME (2026-12-25) |
+| Junction forward bias | 0.893 V | sequence bench, ss_cold: body-source of xdut.xdis.xgp.xn5 (the parallel drive's hold diode) at 11.2135 us | the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME (2026-12-25) |
+| MIM capacitor voltage | 4.587 V | sequence bench, ff_hot: top-bottom of xdut.xb.x52 at 5.4993 us | the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME (2026-12-25) |
 
-The oxide figure is met in every run but a start against a precharged VNEG, and the forward-bias figure is not
-met: see "What is not met". The deep n-wells sit at VDDA and the p-wells at most 5.25 V below ground, so by that
-bound the deep n-well to p-well junction is reversed by at most 8.9 V. Every capacitor that can carry more than
-5.0 V, the limit of the range where the kit's MIM model holds, is a stacked series pair of a cap_mim_m3_1 and a
-cap_mim_m3_2, so each MIM carries at most the figure above.
+The oxide figure is met in every bench run but a start against a precharged VNEG (by-hand runs also exceed it at a
+power-down at VDDA 3.6 V), and the forward-bias figure is not met: see "What is not met". The deep n-wells sit at
+VDDA and the p-wells at most 5.25 V below ground, so by that bound the deep n-well to p-well junction is reversed
+by at most 8.9 V. Every capacitor that can carry more than 5.0 V, the limit of the range where the kit's MIM
+model holds, is a stacked series pair of a cap_mim_m3_1 and a cap_mim_m3_2, so each MIM carries at most the figure
+above.
 
 ## Area
 
@@ -197,11 +198,10 @@ The following are not met, and each stands as an open row in `signoff/pending` w
 - Junction forward bias. The specification allows no junction to forward-bias beyond 0.3 V in any run. The
   p-wells of the pump switches follow their lower terminal through cross-coupled well switches, which hold every
   junction to 0.29 to 0.33 V once a sub-pump is running (sub-pump block bench, `docs/failures.md`), but in a sub-pump's first cycles from rest (at the wake,
-  and when sub-pump B joins) a p-well rises 0.6 to 0.8 V above its source, and at power-up and power-down a well
-  or the parallel drive's hold diode reaches 0.4 to 0.9 V (worst at ss_cold). At the change from shallow to deep
-  mode NB rises to +0.94 V as every mode switch opens, which forward-biases the ground switch's drain (0.97 V at
-  tt). Six attempts and a one-stage study of four well schemes are recorded in `docs/failures.md`. Treat the
-  macro as not meeting this row.
+  and when sub-pump B joins) a p-well rises 0.6 to 0.8 V above its source, and at power-up, power-down and the end
+  of the lift into shallow mode a well or the parallel drive's hold diode reaches 0.4 to 0.9 V (worst at ss_cold).
+  Six attempts and a one-stage study of four well schemes are recorded in `docs/failures.md`. Treat the macro as
+  not meeting this row.
 - Gate oxide at a start with VNEG already negative. Enabled with VNEG held at -5.5 V, sub-pump B's output stage,
   which rests at its plate level, carries up to 8.7 V of oxide (`precharged` bench). Do not enable the macro
   before VNEG has been discharged.

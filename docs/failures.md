@@ -491,7 +491,9 @@ wake trip. A flop records whether the settling was entered from the wake. The sa
 forward bias, on the parallel drive's hold diode as the lift ends, as before. READY comes 0.3 to 0.4 us later
 after the change, because the parallel drive's clamp current no longer helps the lift through the settling. The
 sequence bench's forward bias at tt went from 0.968 to 0.803 V, and its oxide at tt from 5.452 to 5.431 V, now at
-power-down (see below).
+power-down (see below). In that bench NB now rises to +0.05 V at the change into deep mode (12.52 us), where it
+rose to +0.94 V before (the CI run's sequence deck at tt rerun by hand with its raw file kept); why the earlier
+order let it jump was not found.
 
 The same mechanism acts at power-down, which this change does not touch: EN low resets the sequencer to standby,
 where the parallel switch rests closed, so NA is dragged to VNEG while the discharge starts. The sequence bench at
