@@ -34,11 +34,13 @@ ITEMS = [
     ("Supply current", "parallel, 100 uA, VDDA + VCCD + VREF", "mA", ("idd_parallel",), "", CORE, MEAN),
     ("Standby current", "EN and CLK low, all supplies", "uA", ("standby",), "", CORE, MEAN),
     ("READY fall", "after the reference is lost", "ns", ("misuse_ready_drop",), "", CORE, MEAN),
-    ("Junction forward bias", "worst of every run", "V", tuple(f"soa_fwd_{bench}" for bench in (
-        "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse")), "",
+    ("Junction forward bias", "worst of every run but the precharged start", "V", tuple(f"soa_fwd_{bench}" for bench in (
+        "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse",
+        "to_shallow")), "",
      CORE, HIGHEST),
-    ("Gate-oxide voltage", "worst of every run", "V", tuple(f"soa_gox_{bench}" for bench in (
-        "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse")), "",
+    ("Gate-oxide voltage", "worst of every run but the precharged start", "V", tuple(f"soa_gox_{bench}" for bench in (
+        "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse",
+        "to_shallow")), "",
      CORE, HIGHEST),
     ("Model against transistors", "wake-up, absolute error", "%", ("model_wake",), "", "model", MEAN),
     ("Model deep level", "series, 10 uA, mean", "V", ("model_series",), "", "model", MEAN),

@@ -39,7 +39,7 @@ characteristics over the corners and the main curves.
 | CLK | input | 1.8 V logic | 20 MHz clock |
 | EN | input | 1.8 V logic | 1 runs, 0 discharges and stands by (resets the sequencer at once) |
 | DEEP | input | 1.8 V logic | 1 series (-5.0 V), 0 parallel (-2.5 V) |
-| VREF | input | 1.2 V | reference, loaded with up to 3 uA only while EN is high |
+| VREF | input | 1.2 V | reference, loaded with up to 3.5 uA (low-resistance corner, VNEG at -5.25 V), only while EN is high |
 | VNEG | output | -5.25 to 0 V | negative output |
 | READY | output | 1.8 V logic | VNEG is in the band of the mode asked for |
 
