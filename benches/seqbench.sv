@@ -76,8 +76,8 @@ module seqbench;
                 fault("pumping and lifting together");
             if (ser_on && !b_en)
                 fault("series switch closed with sub-pump B stopped");
-            if (par_on && dut.sequencer.s_settle && vneg < -2.8)
-                fault($sformatf("parallel switch closed in the settling with VNEG %.3f V", vneg));
+            if (par_on && !dis_en && vneg < -2.8)
+                fault($sformatf("parallel switch closed with VNEG %.3f V, below the shallow band", vneg));
             if ((tap_w + tap_s + tap_d) > 1)
                 fault("two taps selected");
             if (vneg < -5.25)

@@ -380,5 +380,5 @@ column names the rows and runs that show each one, and every row of an open case
      - Deep-to-shallow change: the parallel switch closed with VNEG still deep, and sub-pump A's last node, resting
        0.93 VDDA above NA, put 5.87 V on an oxide (ss, 3.6 V, -40 C).
      - high
-     - Parallel switches close after the lift.
+     - After deep mode, closed only in a shallow run.
      - ``soa_gox_to_shallow``; seqbench

@@ -30,7 +30,7 @@ module seq (
 
     logic s_off, s_wake, s_settle, s_lift, s_run;
     logic mode_deep;
-    logic from_wake;
+    logic below_shallow;
     logic [2:0] count;
     logic masked;
     logic legal;
@@ -149,12 +149,12 @@ module seq (
         end
     end
 
-    // settling entered from the wake rather than from a mode change
+    // VNEG last regulated at the deep level, until a run in shallow mode finds it at the shallow trip
     always_ff @(posedge clk or negedge en) begin
         if (!en)
-            from_wake <= 1'b0;
-        else if (!s_settle)
-            from_wake <= s_wake;
+            below_shallow <= 1'b0;
+        else if (s_run)
+            below_shallow <= mode_deep;
     end
 
     // outputs
@@ -164,10 +164,10 @@ module seq (
     assign b_en     = s_run;
     assign ser_on   = s_run && mode_deep;
     // The parallel switch rests closed: in standby and through the wake it joins sub-pump A to VNEG, and it stays
-    // closed through the settling that follows the wake, so that its level shifter flips only for deep mode. After
-    // deep mode it waits for the lift, because VNEG then sits below NA and would drag NA and sub-pump A's
-    // resting stages down with it.
-    assign par_on   = s_off || s_wake || (!mode_deep && (s_run || (s_settle && from_wake)));
+    // closed through the settling into shallow mode, so that its level shifter flips only for deep mode. While VNEG
+    // may still sit at the deep level (a change to shallow mode, a lost reference) it stays open until a shallow
+    // run, because VNEG would drag NA and sub-pump A's resting stages down with it.
+    assign par_on   = (s_off || s_wake || (!mode_deep && (s_settle || s_run))) && !(below_shallow && !s_run);
     assign par_off  = !par_on;
     assign lift_en  = s_lift;
     assign tap_w    = s_wake;

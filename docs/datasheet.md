@@ -188,7 +188,7 @@ footprint of a single one, which is most of the area. The other blocks are not d
 | Case | Behaviour | Shown by |
 |---|---|---|
 | Reference missing at EN | The sequencer waits in the wake with the pump stopped and READY low; a missing reference reads as VNEG at its trip on every tap, so VNEG cannot be overdriven. Once VREF arrives the wake goes on. | `misuse`, seqbench |
-| Reference lost while running | READY falls within 300 ns and the pump stops; VNEG never goes below -5.25 V. | `misuse_ready_drop`, `misuse_vneg` |
+| Reference lost while running | READY falls within 300 ns and the pump stops; VNEG never goes below -5.25 V. After deep mode the parallel switches stay open until a run in shallow mode finds VNEG at the shallow trip. | `misuse_ready_drop`, `misuse_vneg`, seqbench |
 | DEEP changed during the wake or the lift | The mode is taken at the wake trip and changed again after the settling mask; READY follows the mode last asked for. | `modechange`, seqbench |
 | EN pulse shorter than a clock period | A short low pulse resets the sequencer at once and a whole wake follows; a short high pulse from standby does not start the pump. | seqbench |
 | EN back during the discharge | The wake starts again from wherever VNEG is. | `modechange` |

@@ -495,6 +495,18 @@ power-down (see below). In that bench NB now rises to +0.05 V at the change into
 rose to +0.94 V before (the CI run's sequence deck at tt rerun by hand with its raw file kept); why the earlier
 order let it jump was not found.
 
+The first form of the fix kept the switch open in the settling only, with a flop that told a settling entered
+from the wake from one entered from a mode change. A reading of the other ways into a closed parallel switch
+found the same drag when the reference is lost in deep mode: the sequencer returns to the wake, where the switch
+rests closed, and the `misuse` bench read its worst oxide, 5.328 V at tt, on `xdut.xa.x67` 0.12 us after the loss
+(13.219 us). The seqbench check was widened from the settling to every state but standby, and it failed there
+(60.005 us, VNEG -5.03 V). The flop now records whether VNEG was last regulated at the deep level; it is set by
+a deep run, cleared by a shallow one, and holds the switch open in the wake and the settling until then. The
+misuse bench then read 5.053 / 5.043 / 5.189 V of oxide (tt / ss_cold / ff_hot, 5.328 / 5.362 / 5.268 V before)
+and 0.696 / 0.806 / 0.588 V of forward bias (0.732 / 0.840 / 0.666 V before), and `to_shallow` at ss_cold was
+unchanged (5.173 V), as the two forms act alike there (`signoff sim signoff/negpump.toml BENCH --corner C
+--samples 0`).
+
 The same mechanism acts at power-down, which this change does not touch: EN low resets the sequencer to standby,
 where the parallel switch rests closed, so NA is dragged to VNEG while the discharge starts. The sequence bench at
 tt reads 5.431 V on `xdut.xa.x67` at 16.009 us, 9 ns after EN falls. The `to_shallow` deck run by hand with EN

@@ -85,4 +85,4 @@ Figures from the clean-clone `.ci/run` of commit fbce15b unless named otherwise;
 | S8 | Clock-generator stack node below VSS | `subpump` bench's printed `fwd_max_v` | 0.62 to 0.83 V, worst on a sub-pump well at 0.32 us; the stack node is not separated out | open |
 | S9 | MIM capacitors beyond 5.0 V | `mim_*` rows, `precharged_mim` | 4.59 V worst (ff_hot), against 6.1 to 9.1 V before the series pairs | met |
 | S10 | Start with VNEG already negative | `precharged_*` rows | READY and band met in every case; forward bias 0.62 to 0.87 V; gate oxide up to 8.66 V (ff_hot, VNEG held at -5.5 V) | open |
-| S11 | Parallel switch closed with VNEG still deep at a change to shallow mode | `soa_gox_to_shallow` (bench `to_shallow`, VDDA 3.6 V); seqbench | 5.870 / 5.655 / 5.280 V (ss_cold / tt / ff_hot) before, by `signoff sim` on the earlier sequencer; 5.173 / 5.042 / 5.052 V in the run of commit f9d2ce9; the same drag at power-down, run by hand, 5.81 V at ss_cold and 3.6 V | met; power-down open (`pdown_rest_gox`) |
+| S11 | Parallel switch closed with VNEG still deep at a change to shallow mode | `soa_gox_to_shallow` (bench `to_shallow`, VDDA 3.6 V); seqbench | 5.870 / 5.655 / 5.280 V (ss_cold / tt / ff_hot) before, by `signoff sim` on the earlier sequencer; 5.173 / 5.042 / 5.052 V in the run of commit f9d2ce9; on a lost reference in deep mode (`soa_gox_misuse`) 5.328 V at tt before, 5.053 V after (`docs/failures.md`); the same drag at power-down, run by hand, 5.81 V at ss_cold and 3.6 V | met; power-down open (`pdown_rest_gox`) |
