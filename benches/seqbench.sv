@@ -76,7 +76,7 @@ module seqbench;
                 fault("pumping and lifting together");
             if (ser_on && !b_en)
                 fault("series switch closed with sub-pump B stopped");
-            if (par_on && !dis_en && vneg < -2.8)
+            if (par_on && vneg < -2.8)
                 fault($sformatf("parallel switch closed with VNEG %.3f V, below the shallow band", vneg));
             if ((tap_w + tap_s + tap_d) > 1)
                 fault("two taps selected");
@@ -173,7 +173,7 @@ module seqbench;
         clk_run = 1'b0;
         en = 1'b0;
         #1;
-        if (!dis_en || pump_en || b_en || ser_on || ready || sense_en || lift_en)
+        if (!dis_en || pump_en || b_en || ser_on || ready || lift_en || tap_s || tap_d || (sense_en && !tap_w))
             fault($sformatf("outputs not reset 1 ns after EN fell: %b", outputs));
         start = $realtime;
         while (vneg < -0.1 && $realtime - start < 2000.0) #5;
@@ -185,6 +185,8 @@ module seqbench;
         #1000;
         if (!dis_en || vneg < -0.1)
             fault("standby lost without a clock");
+        if (sense_en || tap_w || !par_on)
+            fault("the sensing still on or the parallel switch open 1 us after the discharge");
     endtask
 
     task automatic run_for(input real ns);
@@ -213,6 +215,29 @@ module seqbench;
         clk_run = 1'b1;
         #100;
         wake("second wake", 1'b1);
+        run_for(1000);
+
+        // EN back during the discharge from the deep level, into shallow mode and into deep mode
+        scene = "EN back during the discharge, shallow";
+        clk_run = 1'b0;
+        en = 1'b0;
+        #50 clk_run = 1'b1;
+        deep = 1'b0;
+        if (vneg > -2.8)
+            fault($sformatf("VNEG %.3f V as EN returns, not below the shallow band", vneg));
+        wake(scene, 1'b0);
+        if (!in_band(1'b0))
+            fault($sformatf("READY at %.3f V, not in the shallow band", vneg));
+        run_for(1000);
+        change("shallow to deep again", 1'b1);
+        run_for(1000);
+        scene = "EN back during the discharge, deep";
+        clk_run = 1'b0;
+        en = 1'b0;
+        #50 clk_run = 1'b1;
+        wake(scene, 1'b1);
+        if (!in_band(1'b1))
+            fault($sformatf("READY at %.3f V, not in the deep band", vneg));
         run_for(1000);
         power_down("power-down");
         clk_run = 1'b1;

@@ -288,12 +288,12 @@ Two more findings
      - Windows of at least four cycles, printed by the benches.
      - rows ``series_window``, ``parallel_window``
 
-Device ratings in every state (S1 to S11)
+Device ratings in every state (S1 to S12)
 -----------------------------------------
 
-A later reading of the drawn core against the ratings found ten cases, and a run at 3.6 V found S11. The one-stage
-well study and its figures are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9 and S11 are closed;
-the others are open. The last
+A later reading of the drawn core against the ratings found ten cases, and runs at 3.6 V found S11 and S12. The
+one-stage well study and its figures are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9, S11 and
+S12 are closed; the others are open. The last
 column names the rows and runs that show each one, and every row of an open case is in ``signoff/pending``.
 
 .. list-table::
@@ -382,3 +382,9 @@ column names the rows and runs that show each one, and every row of an open case
      - high
      - After deep mode, closed only in a shallow run.
      - ``soa_gox_to_shallow``; seqbench
+   * - S12
+     - Power-down from deep mode: standby closed the parallel switch at once, and sub-pump A's resting last node put
+       5.81 V on an oxide (ss, 3.6 V, -40 C).
+     - high
+     - Held open until the wake trip's comparator sees VNEG above it.
+     - ``soa_gox_pdown_rest``; seqbench

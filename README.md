@@ -17,7 +17,7 @@ characteristics over the corners and the main curves.
  CLK EN DEEP (1.8 V)                                   READY
       |                                                  ^
   +---v------------------ seq (sky130_fd_sc_hd, VCCD) ---+------+
-  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, ref_ok (lvldn)
+  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, wake_q, ref_ok
   +---+------------------------------------------------------+---+
       | lvlup (1.8 V to VDDA)                                |
       v                                                      v
@@ -81,14 +81,14 @@ The `precharged` bench enables the macro with VNEG held at -5.5 V (deep) or -2.7
 drops EN 0.2 us into a discharge from -5.0 V, with rows for READY, the band and the three ratings. The `to_shallow`
 bench wakes in deep mode at VDDA 3.6 V and drops DEEP at the first rest at the deep trip in which sub-pump A's last
 node sits 0.7 VDDA or more above NA, the state that a burst ending in a phase-1 pulse leaves, with rows for the
-three ratings, READY and the shallow band.
+three ratings, READY and the shallow band. The `pdown_rest` bench drops EN, with CLK, at the same rest, with rows
+for the three ratings and the power-down time.
 
 Every MIM stays within 5.0 V in every whole-circuit run (4.59 V worst, ff_hot), since each capacitor that can see
 more is a stacked series pair. The pump core does not yet meet the other two ratings, as `signoff/pending` lists:
 its p-wells forward-bias by up to 0.89 V at starts, joins, mode changes and hand-overs, a start against a
-precharged VNEG puts up to 8.7 V across an output-stage oxide, and at VDDA 3.6 V a power-down from a phase-1 rest
-of sub-pump A puts up to 5.8 V on one (by-hand runs, `docs/failures.md`). `benches/stage/study.py` compares well schemes on one pump stage; its figures
-are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S11).
+precharged VNEG puts up to 8.7 V across an output-stage oxide. `benches/stage/study.py` compares well schemes on one pump stage; its figures
+are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S12).
 
 ## Model
 
@@ -113,9 +113,11 @@ as make targets (`make model-records`), with each corner's parameters from a nam
 ## Sequencer logic
 
 `benches/seqbench.sv` is a self-checking testbench of the sequencer around the model: a wake in each mode, both
-mode changes with the parallel switches open until the lift has ended, power-down with CLK stopped at the instant EN falls, a second wake, EN pulses shorter than a clock
+mode changes with the parallel switches open until the lift has ended, power-down with CLK stopped at the instant EN falls, a second wake, EN back during a
+discharge from the deep level in each mode, EN pulses shorter than a clock
 period, DEEP changing during the wake and the lift, the settling mask, the lift's overshoot, and a reference that
-never arrives, then arrives late and is lost. `benches/seq_reset.sv` starts every flop unknown, drops EN with no
+never arrives, then arrives late and is lost. It fails whenever the parallel switch is closed with VNEG below the
+shallow band, standby included. `benches/seq_reset.sv` starts every flop unknown, drops EN with no
 clock, then releases it, and counts the outputs that are ever unknown after that. `flow/run.py` takes `rtl/seq.sv`
 through the stock OpenROAD flow for sky130_fd_sc_hd (`flow/config.mk`, `flow/seq.sdc`) at 20 MHz, repaired at the
 kit's slow and fast Liberty corners with a 5 % derate, routed and filled, then times the routed netlist with one

@@ -507,9 +507,32 @@ and 0.696 / 0.806 / 0.588 V of forward bias (0.732 / 0.840 / 0.666 V before), an
 unchanged (5.173 V), as the two forms act alike there (`signoff sim signoff/negpump.toml BENCH --corner C
 --samples 0`).
 
-The same mechanism acts at power-down, which this change does not touch: EN low resets the sequencer to standby,
-where the parallel switch rests closed, so NA is dragged to VNEG while the discharge starts. The sequence bench at
-tt reads 5.431 V on `xdut.xa.x67` at 16.009 us, 9 ns after EN falls. The `to_shallow` deck run by hand with EN
-falling in place of DEEP, at the same instants and rest states (VDDA 3.6 V, new sequencer), gave 5.810 V at
-ss_cold and 5.683 V at tt on `xdut.xa.x67`, and 5.269 V at ff_hot (phase-2 rest). It is open (`pdown_rest_gox` in
-`signoff/pending`); no bench row holds it yet.
+The same mechanism acted at power-down, which the next entry mends.
+
+## Gate oxide at power-down from the deep level
+
+EN low reset the sequencer to standby, where the parallel switch rested closed, so a power-down from deep mode
+closed it with VNEG at -5.0 V. The flop that held it open after deep mode was reset with the rest. NA fell from
+-2.28 V to -4.70 V within 5 ns, while sub-pump A's last node, resting 0.93 VDDA above the old NA after a phase-1
+pulse, had no path to follow it. The new bench `pdown_rest` (the `to_shallow` deck with EN falling in place of
+DEEP, CLK stopped with it) showed it on the earlier sequencer at VDDA 3.6 V (`signoff sim signoff/negpump.toml
+pdown_rest --corner C --samples 0 --at vdd=3.6`): 5.810 V at ss_cold (4.211 us) and 5.682 V at tt (4.560 us),
+both on `xdut.xa.x67` 9 ns after EN fell, with 0.839 and 0.738 V of forward bias on `xdut.xb.x50` as EN fell.
+The seqbench check of a closed parallel switch with VNEG below the shallow band, widened to standby, failed on
+that sequencer at each power-down from deep mode and at each EN returning during the discharge.
+
+The flop that records a deep VNEG is no longer reset by EN. It is cleared, with or without a clock, by the wake
+trip's comparator, which now also goes to the sequencer on its own (`wake_q`), and the sensing stays on in standby
+while the flop is set. In standby the parallel switch therefore stays open until VNEG is back above the wake trip,
+and when EN returns earlier sub-pump A waits, with the switch open, until the wake has found VNEG at the trip.
+
+With that change alone the oxide was mended (5.186 V at ss_cold, 5.041 V at tt, 5.220 V at ff_hot), but the
+forward bias rose to 0.901 V at ss_cold and 0.816 V at tt, on the parallel drive's hold diode
+(`xdut.xdis.xgp.xn5`) about 0.22 us after EN fell, as the switch closed in the discharge. Enabling that drive
+kicks its node K down, and with VNEG rising at about 10 V/us K fell below the p-well. The `pdown` bench read
+0.883 V at ss_cold on the same diode, against 0.825 V before. The parallel drive is now enabled only outside
+standby (a NOR of PAR and DIS in the discharge block), so it starts as the wake starts, with VNEG at rest, and the
+switch closes in standby on its level shifter alone. The same runs then gave 5.112 V and 0.816 V (ss_cold), 5.041 V
+and 0.706 V (tt) on `pdown_rest`, the worst forward bias now in sub-pump B's join during the wake, and `pdown`
+0.810 V and 4.933 V at ss_cold, 0.708 V and 5.104 V at tt. The deep wake at ss_cold stayed at 4.551 us, and the
+standby current at ff_hot read 0.030 uA.
