@@ -1,12 +1,12 @@
 * seq through d_cosim: rtl/seq.sv in Icarus, each output driving a kit inverter
-.subckt seq_cosim clk en deep comp_q wake_q ref_ok pump_en b_en ser_on par_on par_off dis_en lift_en sense_en tap_w tap_s tap_d
+.subckt seq_cosim clk en deep comp_q ref_ok pump_en b_en ser_on par_on par_off dis_en lift_en sense_en tap_w tap_s tap_d
 + ready VCCD VSS
 
 * inputs, thresholds at half the lowest VCCD
-Ain [clk en deep comp_q wake_q ref_ok] [dclk den ddeep dcomp dwake dref] seq_adc
+Ain [clk en deep comp_q ref_ok] [dclk den ddeep dcomp dref] seq_adc
 .model seq_adc adc_bridge in_low=0.8 in_high=0.8
 
-Acore [dclk den ddeep dcomp dwake dref] [d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12] null seq_core
+Acore [dclk den ddeep dcomp dref] [d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12] null seq_core
 .model seq_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim.vvp"]
 
 * outputs: the bridge drives the inverter's input, the inverter drives the net

@@ -8,7 +8,6 @@ module seq_reset;
     logic deep = 1'b1;
     logic comp_q = 1'b1;
     logic ref_ok = 1'b1;
-    logic wake_q = 1'b0;
     logic pump_en, b_en, ser_on, par_on, par_off, dis_en, lift_en, sense_en, tap_w, tap_s, tap_d, ready;
 
     seq dut (.*);
@@ -36,9 +35,7 @@ module seq_reset;
 
     initial begin
         // no clock yet: EN falls from unknown to low
-        // VNEG at ground: the wake trip's comparator reads above its trip while the unknown flag runs it
         #10 en = 1'b0;
-        wake_q = 1'b1;
         #5 checking = 1'b1;
 
         // EN held low over clock edges, then released through the wake, settling and run
@@ -51,10 +48,7 @@ module seq_reset;
         repeat (60) begin
             #25 clk = 1'b1;
             #25 clk = 1'b0;
-            if ($realtime > 1200) begin
-                comp_q = 1'b0;
-                wake_q = 1'b0;
-            end
+            if ($realtime > 1200) comp_q = 1'b0;
             if ($realtime > 1800) comp_q = 1'b1;
         end
 

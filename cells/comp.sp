@@ -53,16 +53,16 @@ CWO OUT VSS 10f
 .ends comp_core
 
 * one comparator for each tap, all running while EN, the output taken from the selected one
-.subckt comp INW INS IND SELW SELS SELD EN VREF VDDA VSS OUT REFOK WAKE
-XCW INW VSS EN VDDA VSS WAKE comp_core
+.subckt comp INW INS IND SELW SELS SELD EN VREF VDDA VSS OUT REFOK
+XCW INW VSS EN VDDA VSS OW comp_core
 XCS INS VSS EN VDDA VSS OS comp_core
 XCD IND VSS EN VDDA VSS OD comp_core
 
-* output select, OUT = SELW.WAKE + SELS.OS + SELD.OD
+* output select, OUT = SELW.OW + SELS.OS + SELD.OD
 XPW1 NW SELW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPW2 NW WAKE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPW2 NW OW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNW1 NW SELW MW VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNW2 MW WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNW2 MW OW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS1 NS SELS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS2 NS OS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS1 NS SELS MS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,6 +101,4 @@ XCR VREF RF EN VDDA VSS REFOK comp_core
 * wire load, output to clkgen, discharge and level-down shifter, 100 um
 CWO OUT VSS 10f
 CWR REFOK VSS 5f
-* wake trip to its level-down shifter, 50 um
-CWW WAKE VSS 5f
 .ends comp

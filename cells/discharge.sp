@@ -60,24 +60,13 @@ XNN2 LON CMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XCN1 N1 VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XPI3 LONB LON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI3 LONB LON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* parallel drive enable, NOR of PARB and DIS
-* The drive stays off through standby. Its enable kicks K down, and with VNEG rising at 10 V/us in the
-* discharge K fell 0.9 V below VNEG; enabled as the wake starts, it finds VNEG at rest.
-XPI4 PARB PAR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNI4 PARB PAR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPP1 P1 PARB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPP2 PARD DIS P1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNP1 PARD PARB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP2 PARD DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stack node cap, as for the lift enable
-XCP1 P1 VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * gates at min(VDDA, VNEG + 4.5 V) while enabled, at VNEG otherwise
 XGD DIS VNEG VDDA VSS G discharge_gate
 * The parallel drive loads its gate with 45 um, so its pull-down and kick are larger. It is enabled through the
 * whole wake and the shallow mode, so its pull-up is twice as long: 21 uA into VNEG at -2.5 V and ff_hot rather
 * than 39 uA, for a gate 0.3 V lower (VNEG + 3.0 V).
-XGP PARD VNEG VDDA VSS GP discharge_gate kick=8 pull=4 up=4
+XGP PAR VNEG VDDA VSS GP discharge_gate kick=8 pull=4 up=4
 
 * main switch, p-well at VNEG
 * Sized for about 1 mA, 0.5 us on 118 pF: a faster edge outruns the nodes that must follow VNEG up.

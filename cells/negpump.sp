@@ -2,7 +2,7 @@
 .subckt negpump VDDA VCCD VSS CLK EN DEEP VREF VNEG READY
 
 * sequencer
-Xseq CLK EN DEEP comp_q wake_q ref_ok pump_en b_en ser_on par_on par_off dis_en lift_en sense_en tap_w tap_s tap_d READY VCCD VSS seq
+Xseq CLK EN DEEP comp_q ref_ok pump_en b_en ser_on par_on par_off dis_en lift_en sense_en tap_w tap_s tap_d READY VCCD VSS seq
 
 * level-up of the clock and the sequencer outputs
 Xup_clk CLK VCCD VDDA VSS ck_h lvlup
@@ -20,10 +20,9 @@ Xup_td tap_d VCCD VDDA VSS tap_d_h lvlup
 
 * sensing
 Xdiv VREF tap_w_h tap_s_h tap_d_h tapw taps tapd VNEG VDDA VSS divider
-Xcomp tapw taps tapd tap_w_h tap_s_h tap_d_h sense_en_h VREF VDDA VSS cmp_h ref_h wake_h comp
+Xcomp tapw taps tapd tap_w_h tap_s_h tap_d_h sense_en_h VREF VDDA VSS cmp_h ref_h comp
 Xdn_cmp cmp_h VDDA VCCD VSS comp_q lvldn
 Xdn_ref ref_h VDDA VCCD VSS ref_ok lvldn
-Xdn_wake wake_h VDDA VCCD VSS wake_q lvldn
 
 * phases
 Xclk ck_h cmp_h pump_en_h b_en_h VDDA VSS pa1 pa2 ba1 ba2 pb1 pb2 bb1 bb2 clkgen

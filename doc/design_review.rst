@@ -292,8 +292,8 @@ Device ratings in every state (S1 to S12)
 -----------------------------------------
 
 A later reading of the drawn core against the ratings found ten cases, and runs at 3.6 V found S11 and S12. The
-one-stage well study and its figures are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9, S11 and
-S12 are closed; the others are open. The last
+one-stage well study and its figures are in ``docs/failures.md`` (Well schemes on a one-stage bench). S9 and S11
+are closed; the others are open. The last
 column names the rows and runs that show each one, and every row of an open case is in ``signoff/pending``.
 
 .. list-table::
@@ -386,5 +386,5 @@ column names the rows and runs that show each one, and every row of an open case
      - Power-down from deep mode: standby closed the parallel switch at once, and sub-pump A's resting last node put
        5.81 V on an oxide (ss, 3.6 V, -40 C).
      - high
-     - Held open until the wake trip's comparator sees VNEG above it.
-     - ``soa_gox_pdown_rest``; seqbench
+     - Open. Four attempts mended it but each slowed the re-enable during a discharge.
+     - ``soa_gox_pdown_rest``; ``seq_pdown_par``

@@ -83,7 +83,7 @@ echo "i_div = $&i_div"
 # offset from a slow ramp down and up (the delay cancels), delay from 20 mV steps each way
 COMP_DECK = """* comparator offset and delay, wake tap selected
 .options klu
-Xcomp inw ins ind vdda 0 0 en vref vdda 0 out refok wake comp
+Xcomp inw ins ind vdda 0 0 en vref vdda 0 out refok comp
 Vdda vdda_s 0 pwl(0 0 100n {{vdd}})
 Rdda vdda_s vdda 1
 Vref vref 0 1.2

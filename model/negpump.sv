@@ -43,12 +43,12 @@ module negpump #(
     output logic READY
 );
 
-    logic comp_q, cmp, wake_q, ref_ok;
+    logic comp_q, cmp, ref_ok;
     logic pump_en, b_en, ser_on, par_on, par_off, dis_en, lift_en, sense_en, tap_w, tap_s, tap_d;
 
     // sequencer, the RTL itself
     seq sequencer (
-        .clk(CLK), .en(EN), .deep(DEEP), .comp_q(comp_q), .wake_q(wake_q), .ref_ok(ref_ok),
+        .clk(CLK), .en(EN), .deep(DEEP), .comp_q(comp_q), .ref_ok(ref_ok),
         .pump_en(pump_en), .b_en(b_en), .ser_on(ser_on), .par_on(par_on), .par_off(par_off), .dis_en(dis_en),
         .lift_en(lift_en), .sense_en(sense_en), .tap_w(tap_w), .tap_s(tap_s), .tap_d(tap_d), .ready(READY)
     );
@@ -94,19 +94,6 @@ module negpump #(
     initial cmp = 1'b0;
     always @(above) cmp <= #(T_COMP) above;
     assign comp_q = cmp;
-
-    // the wake trip's comparator on its own, for the sequencer's flag of a deep VNEG
-    function automatic real wake_trip(input real vref);
-        real t;
-        t = TRIP_W * vref / 1.2;
-        return (vref > 0.0) ? t + V_OS * (vref - t) / vref : t;
-    endfunction
-    // Before the first reset an unknown flag stands for either power-up state: set, it runs the sensing, which
-    // finds VNEG above the trip and clears it; clear, it needs nothing. An unknown enable therefore runs it here.
-    logic above_w;
-    assign above_w = (sense_en !== 1'b0) && ((tap_w || tap_s || tap_d) !== 1'b0) && (vneg > wake_trip(VREF));
-    initial wake_q = 1'b0;
-    always @(above_w) wake_q <= #(T_COMP) above_w;
 
     // reference present against a fifth of VDDA, a comparator that runs with the sensing
     logic ref_above;
@@ -159,7 +146,7 @@ module negpump #(
             current = current + pull_up(I_DIS, G_DIS);
         if (lift_en && !cmp)
             current = current + pull_up(I_LIFT, G_LIFT);
-        if (par_on && !dis_en)
+        if (par_on)
             current = current + pull_up(I_PAR, G_PAR);
         vneg = vneg + current * T_STEP * 1e-9 / c_out;
 

@@ -2,10 +2,9 @@
 
 module seq (
     input  logic clk,
-    input  logic en,        // low resets every flop but below_shallow at once, with or without a clock
+    input  logic en,        // low resets every flop at once, with or without a clock
     input  logic deep,
     input  logic comp_q,    // 1: VNEG above the selected trip, keep pumping
-    input  logic wake_q,    // 1: VNEG above the wake trip, from its own comparator; 0 while the sensing is off
     input  logic ref_ok,    // 1: VREF is present
     output logic pump_en,
     output logic b_en,
@@ -150,11 +149,9 @@ module seq (
         end
     end
 
-    // VNEG last regulated at the deep level and not yet back above the wake trip
-    // EN does not clear it, because VNEG can still be at the deep level through the discharge; the wake trip's
-    // comparator clears it with or without a clock. It can fall only while the flop would load 0.
-    always_ff @(posedge clk or posedge wake_q) begin
-        if (wake_q)
+    // VNEG last regulated at the deep level, until a run in shallow mode finds it at the shallow trip
+    always_ff @(posedge clk or negedge en) begin
+        if (!en)
             below_shallow <= 1'b0;
         else if (s_run)
             below_shallow <= mode_deep;
@@ -162,20 +159,18 @@ module seq (
 
     // outputs
     assign dis_en   = s_off;
-    // The wake trip's comparator watches the discharge while below_shallow is set.
-    assign sense_en = !s_off || below_shallow;
-    assign pump_en  = (s_wake && ref_sync && !below_shallow) || s_run;
+    assign sense_en = !s_off;
+    assign pump_en  = (s_wake && ref_sync) || s_run;
     assign b_en     = s_run;
     assign ser_on   = s_run && mode_deep;
     // The parallel switch rests closed: in standby and through the wake it joins sub-pump A to VNEG, and it stays
     // closed through the settling into shallow mode, so that its level shifter flips only for deep mode. While VNEG
-    // may still sit at the deep level (a power-down, a change to shallow mode, a lost reference) it stays open until
-    // VNEG is back above the wake trip or a shallow run has begun, because VNEG would drag NA and sub-pump A's
-    // resting stages down with it.
+    // may still sit at the deep level (a change to shallow mode, a lost reference) it stays open until a shallow
+    // run, because VNEG would drag NA and sub-pump A's resting stages down with it.
     assign par_on   = (s_off || s_wake || (!mode_deep && (s_settle || s_run))) && !(below_shallow && !s_run);
     assign par_off  = !par_on;
     assign lift_en  = s_lift;
-    assign tap_w    = s_wake || (s_off && below_shallow);
+    assign tap_w    = s_wake;
     assign tap_s    = (s_settle || s_lift || s_run) && !mode_deep;
     assign tap_d    = (s_settle || s_lift || s_run) && mode_deep;
 

@@ -2,7 +2,7 @@
 .options klu
 
 Xdiv vref tw ts td tapw taps tapd vneg vdda 0 divider
-Xcomp tapw taps tapd tw ts td en vref vdda 0 cmp refok wake comp
+Xcomp tapw taps tapd tw ts td en vref vdda 0 cmp refok comp
 
 Vdda vdda_s 0 pwl(0 0 100n {vdd})
 Rdda vdda_s vdda 1

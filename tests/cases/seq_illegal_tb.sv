@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module seq_illegal_tb;
-    logic clk = 0, en = 0, deep = 1, comp_q, wake_q, ref_ok = 1;
+    logic clk = 0, en = 0, deep = 1, comp_q, ref_ok = 1;
     logic pump_en, b_en, ser_on, par_on, par_off, dis_en, lift_en, sense_en, tap_w, tap_s, tap_d, ready;
     int failures = 0;
     logic [4:0] forced;
@@ -19,7 +19,6 @@ module seq_illegal_tb;
         else if (level < 0) level <= level + 1;
     end
     always_comb comp_q = level > (tap_d ? -40 : tap_s ? -20 : -10);
-    always_comb wake_q = sense_en && (tap_w || tap_s || tap_d) && level > -10;
 
     function automatic int hot();
         return dut.s_off + dut.s_wake + dut.s_settle + dut.s_lift + dut.s_run;

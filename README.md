@@ -17,7 +17,7 @@ characteristics over the corners and the main curves.
  CLK EN DEEP (1.8 V)                                   READY
       |                                                  ^
   +---v------------------ seq (sky130_fd_sc_hd, VCCD) ---+------+
-  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, wake_q, ref_ok
+  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, ref_ok (lvldn)
   +---+------------------------------------------------------+---+
       | lvlup (1.8 V to VDDA)                                |
       v                                                      v
@@ -87,7 +87,8 @@ for the three ratings and the power-down time.
 Every MIM stays within 5.0 V in every whole-circuit run (4.59 V worst, ff_hot), since each capacitor that can see
 more is a stacked series pair. The pump core does not yet meet the other two ratings, as `signoff/pending` lists:
 its p-wells forward-bias by up to 0.89 V at starts, joins, mode changes and hand-overs, a start against a
-precharged VNEG puts up to 8.7 V across an output-stage oxide. `benches/stage/study.py` compares well schemes on one pump stage; its figures
+precharged VNEG puts up to 8.7 V across an output-stage oxide, and at VDDA 3.6 V a power-down from a phase-1 rest
+of sub-pump A puts up to 5.81 V on one (`pdown_rest`). `benches/stage/study.py` compares well schemes on one pump stage; its figures
 are in `docs/failures.md` and the cases in `doc/design_review.rst` (S1 to S12).
 
 ## Model
@@ -117,7 +118,8 @@ mode changes with the parallel switches open until the lift has ended, power-dow
 discharge from the deep level in each mode, EN pulses shorter than a clock
 period, DEEP changing during the wake and the lift, the settling mask, the lift's overshoot, and a reference that
 never arrives, then arrives late and is lost. It fails whenever the parallel switch is closed with VNEG below the
-shallow band, standby included. `benches/seq_reset.sv` starts every flop unknown, drops EN with no
+shallow band; at power-down and with EN back during the discharge it counts those samples on their own
+(`pdown_par_faults`, row `seq_pdown_par`). `benches/seq_reset.sv` starts every flop unknown, drops EN with no
 clock, then releases it, and counts the outputs that are ever unknown after that. `flow/run.py` takes `rtl/seq.sv`
 through the stock OpenROAD flow for sky130_fd_sc_hd (`flow/config.mk`, `flow/seq.sdc`) at 20 MHz, repaired at the
 kit's slow and fast Liberty corners with a 5 % derate, routed and filled, then times the routed netlist with one

@@ -18,7 +18,7 @@ drive the mode switches swing between ground and VNEG.
  CLK EN DEEP (1.8 V)                                   READY
       |                                                  ^
   +---v------------------ seq (sky130_fd_sc_hd, VCCD) ---+------+
-  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, wake_q, ref_ok
+  | pump_en b_en ser_on par_on dis_en lift_en sense_en taps      |<-- comp_q, ref_ok (lvldn)
   +---+------------------------------------------------------+---+
       | lvlup (1.8 V to VDDA)                                |
       v                                                      v
@@ -84,11 +84,7 @@ VNEG below its own output. READY rises again once VNEG is in the new band.
 
 Drop EN to power down. The sequencer resets at once, with or without CLK, so you may stop CLK at the same edge.
 The discharge switch pulls VNEG to ground within the time given below; the pump's inner nodes are not discharged
-and return to ground by leakage. After deep mode the parallel switch stays open, and the wake trip's comparator
-stays on, until VNEG is back above the wake trip; the switch then closes and the sensing turns off, without a
-clock. Keep VREF until then, since that comparator needs it. The macro then draws only leakage. A second EN works
-as the first. If EN returns while VNEG is still below the wake trip, sub-pump A waits with the parallel switch open
-until the wake has found VNEG at the trip, and the sequencer then settles into the mode asked for.
+and return to ground by leakage. The macro then draws only leakage. A second EN works as the first.
 
 The timing below is the model's run of the sequence bench's stimulus: EN at 0.2 us in deep mode, shallow at
 6.3 us, deep again at 12.4 us, EN low from 16 to 17 us.
@@ -171,7 +167,8 @@ any run. `meas/soa.py` reads every device terminal of each whole-circuit run ove
 | Junction forward bias | 0.893 V | sequence bench, ss_cold: body-source of xdut.xdis.xgp.xn5 (the parallel drive's hold diode) at 11.2135 us | the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME (2026-12-25) |
 | MIM capacitor voltage | 4.587 V | sequence bench, ff_hot: top-bottom of xdut.xb.x52 at 5.4993 us | the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME (2026-12-25) |
 
-The oxide figure is met in every bench run but a start against a precharged VNEG, and the forward-bias figure is not met: see "What is not met". The deep n-wells sit at
+The oxide figure is met in every bench run but a start against a precharged VNEG and a power-down from a phase-1
+rest at VDDA 3.6 V (`pdown_rest`), and the forward-bias figure is not met: see "What is not met". The deep n-wells sit at
 VDDA and the p-wells at most 5.25 V below ground, so by that bound the deep n-well to p-well junction is reversed
 by at most 8.9 V. Every capacitor that can carry more than 5.0 V, the limit of the range where the kit's MIM
 model holds, is a stacked series pair of a cap_mim_m3_1 and a cap_mim_m3_2, so each MIM carries at most the figure
@@ -194,7 +191,7 @@ footprint of a single one, which is most of the area. The other blocks are not d
 | Reference lost while running | READY falls within 300 ns and the pump stops; VNEG never goes below -5.25 V. After deep mode the parallel switches stay open until a run in shallow mode finds VNEG at the shallow trip. | `misuse_ready_drop`, `misuse_vneg`, seqbench |
 | DEEP changed during the wake or the lift | The mode is taken at the wake trip and changed again after the settling mask; READY follows the mode last asked for. | `modechange`, seqbench |
 | EN pulse shorter than a clock period | A short low pulse resets the sequencer at once and a whole wake follows; a short high pulse from standby does not start the pump. | seqbench |
-| EN back during the discharge | The wake starts again from wherever VNEG is. After deep mode the parallel switch stays open until VNEG is back above the wake trip or a run has begun. | `modechange`, `precharged`, seqbench |
+| EN back during the discharge | The wake starts again from wherever VNEG is. | `modechange` |
 
 ## The model
 
@@ -219,6 +216,10 @@ The following are not met, and each stands as an open row in `signoff/pending` w
 - Gate oxide at a start with VNEG already negative. Enabled with VNEG held at -5.5 V, sub-pump B's output stage,
   which rests at its plate level, carries up to 8.7 V of oxide (`precharged` bench). Do not enable the macro
   before VNEG has been discharged.
+- Gate oxide at power-down from a phase-1 rest. At VDDA 3.6 V, dropping EN while sub-pump A rests after a
+  phase-1 pulse puts up to 5.81 V on its output stage's oxide (`pdown_rest` bench, ss and -40 C), because standby
+  closes the parallel switch at once and drags NA to VNEG. Four repairs are recorded in `docs/failures.md`; each
+  mended the oxide but slowed a re-enable during the discharge beyond its row, so none is in the design.
 - Level-shifter band. The negative level shifters do not flip between -1.5 and -2.0 V at ss_cold, so the wake trip,
   where sub-pump B joins, sits at -2.13 V rather than near -1.5 V. Every wake time is met with it.
 - The sub-pump's own sign-off (`signoff/subpump.toml`) stays open although its row is met at every corner, because

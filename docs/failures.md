@@ -507,32 +507,45 @@ and 0.696 / 0.806 / 0.588 V of forward bias (0.732 / 0.840 / 0.666 V before), an
 unchanged (5.173 V), as the two forms act alike there (`signoff sim signoff/negpump.toml BENCH --corner C
 --samples 0`).
 
-The same mechanism acted at power-down, which the next entry mends.
+The same mechanism acts at power-down (next entry).
 
 ## Gate oxide at power-down from the deep level
 
-EN low reset the sequencer to standby, where the parallel switch rested closed, so a power-down from deep mode
-closed it with VNEG at -5.0 V. The flop that held it open after deep mode was reset with the rest. NA fell from
+EN low resets the sequencer to standby, where the parallel switch rests closed, so a power-down from deep mode
+closes it with VNEG at -5.0 V. The flop that holds it open after deep mode is reset with the rest. NA falls from
 -2.28 V to -4.70 V within 5 ns, while sub-pump A's last node, resting 0.93 VDDA above the old NA after a phase-1
-pulse, had no path to follow it. The new bench `pdown_rest` (the `to_shallow` deck with EN falling in place of
-DEEP, CLK stopped with it) showed it on the earlier sequencer at VDDA 3.6 V (`signoff sim signoff/negpump.toml
-pdown_rest --corner C --samples 0 --at vdd=3.6`): 5.810 V at ss_cold (4.211 us) and 5.682 V at tt (4.560 us),
-both on `xdut.xa.x67` 9 ns after EN fell, with 0.839 and 0.738 V of forward bias on `xdut.xb.x50` as EN fell.
-The seqbench check of a closed parallel switch with VNEG below the shallow band, widened to standby, failed on
-that sequencer at each power-down from deep mode and at each EN returning during the discharge.
+pulse, has no path to follow it. The bench `pdown_rest` (the `to_shallow` deck with EN falling in place of DEEP,
+CLK stopped with it) shows it at VDDA 3.6 V (`signoff sim signoff/negpump.toml pdown_rest --corner C --samples 0
+--at vdd=3.6`): 5.810 V at ss_cold (4.211 us) and 5.682 V at tt (4.560 us), both on `xdut.xa.x67` 9 ns after EN
+fell, with 0.839 and 0.738 V of forward bias on `xdut.xb.x50` as EN fell. The seqbench check of a closed parallel
+switch with VNEG below the shallow band, widened to standby and to EN returning during the discharge, fails at
+each such instant (135 samples); it is counted on its own (`seq_pdown_par`), so that the other checks still gate.
 
-The flop that records a deep VNEG is no longer reset by EN. It is cleared, with or without a clock, by the wake
-trip's comparator, which now also goes to the sequencer on its own (`wake_q`), and the sensing stays on in standby
-while the flop is set. In standby the parallel switch therefore stays open until VNEG is back above the wake trip,
-and when EN returns earlier sub-pump A waits, with the switch open, until the wake has found VNEG at the trip.
+Four repairs were tried, each with the same `signoff sim` command, and none is kept:
 
-With that change alone the oxide was mended (5.186 V at ss_cold, 5.041 V at tt, 5.220 V at ff_hot), but the
-forward bias rose to 0.901 V at ss_cold and 0.816 V at tt, on the parallel drive's hold diode
-(`xdut.xdis.xgp.xn5`) about 0.22 us after EN fell, as the switch closed in the discharge. Enabling that drive
-kicks its node K down, and with VNEG rising at about 10 V/us K fell below the p-well. The `pdown` bench read
-0.883 V at ss_cold on the same diode, against 0.825 V before. The parallel drive is now enabled only outside
-standby (a NOR of PAR and DIS in the discharge block), so it starts as the wake starts, with VNEG at rest, and the
-switch closes in standby on its level shifter alone. The same runs then gave 5.112 V and 0.816 V (ss_cold), 5.041 V
-and 0.706 V (tt) on `pdown_rest`, the worst forward bias now in sub-pump B's join during the wake, and `pdown`
-0.810 V and 4.933 V at ss_cold, 0.708 V and 5.104 V at tt. The deep wake at ss_cold stayed at 4.551 us, and the
-standby current at ff_hot read 0.030 uA.
+1. The flag was no longer reset by EN, and the wake trip's comparator, brought out on a port of its own, cleared it
+   with or without a clock; the sensing stayed on in standby while it was set, and the wake did not pump while it
+   was set. The oxide was mended (5.186 V at ss_cold, 5.041 V at tt, 5.220 V at ff_hot), but the forward bias on
+   the parallel drive's hold diode (`xdut.xdis.xgp.xn5`) rose to 0.901 V at ss_cold, as the drive was enabled in
+   the discharge with VNEG rising at about 10 V/us and its kick took K below VNEG. With the drive enabled only
+   outside standby (a NOR of PAR and DIS) that fell back to 0.816 V, and `pdown` read 0.810 V and 4.933 V at
+   ss_cold. The `modechange` row `modechange_max` then read -4.502 V at ss_cold, against -4.75 V (-4.841 V on
+   the sequencer as it is). The tap lags VNEG by about 1.5 V at that rate, so the switch closed at -0.6 V, where
+   the parallel level shifter's kick left both latch nodes below ground; in the wake 0.5 us later the latch
+   decided late, and the switch was partly open for about 0.3 us with sub-pump A cut off VNEG.
+2. Half of the main discharge switch waited for PAR, so that VNEG rose at half the rate until the flag was cleared.
+   That half's gate kicked its own hold diode to 0.899 V at ss_cold and 0.716 V at ff_hot in `pdown_rest`, where
+   the same bench read 0.603 V without it (attempt 4).
+3. The parallel drive's pull-down through the ground switch's gate was held off through the wake by the series
+   switch's gate, to keep the drive up while the level shifter decided. `modechange_max` was unchanged, -4.499 V.
+4. A detector on the main discharge gate, which follows VNEG about 3.8 V above it, cleared the flag with the
+   sensing off in standby. Set near VNEG = -1 V it gave -4.490 V on `modechange_max` (-4.595 V with the drive
+   enabled in standby); set near -2 V, -4.248 V, because the parallel level shifter does not flip between -1.5
+   and -2.0 V at ss_cold (`nls_band`), and its latch woke in the open state. `pdown_rest` read 5.04 to 5.23 V of
+   oxide and 0.60 to 0.82 V of forward bias over ss_cold, tt and ff_hot.
+
+In a by-hand rerun of the `modechange` deck at ss_cold, the sequencer as it is re-enables 0.5 us into the
+discharge with the parallel latch in its closed state (flipped at -5 V), and reaches -4.84 V by 16 us. The clean
+wake from zero takes 4.55 us at ss_cold, 0.05 us more than that row's window allows after the re-enable, so the
+row holds only as long as the re-enable starts from that state. A repair needs the parallel level shifter to flip
+at -1.5 to -2.0 V first, or a standby that keeps sub-pump A's last node from resting high.

@@ -17,7 +17,7 @@ name their own `signoff sim` runs. "Open" means the finding's row is in `signoff
 | R5 | Missing VREF lets the pump run away | `misuse` | VNEG never below -5.038 V; READY never high out of band; recovers once VREF arrives; READY drops 162.7 ns after VREF goes (limit 300) | met at every corner |
 | R6 | Wake from zero lifts nodes above VDDA | `wake`, `soa_gox_wake` | t_wake 4.45 us (tt), 4.55 us (ss_cold), 4.45 us (ff_hot), stretch `wake_5us` met; gox_max_v at most 4.86 V | met; forward bias open as R1 |
 | R7 | Mode switches too resistive for fixed wells | `signoff/modesw.toml` (extracted), `soa_fwd_parallel`, `soa_fwd_series` | S_par 54 to 75 Ohm, S_ser 56 to 76 Ohm (limit 200) | Ron met (SIGNOFF PASS); forward bias open as R1 |
-| R8 | Off-switch gate-to-drain oxide | `soa_gox_*` | worst 5.431 V (sequence, tt, sub-pump A's output stage as EN falls, run of commit f9d2ce9); every gox row met but `precharged_gox`, the least margin 0.069 V | met at every corner but a precharged start (S10) |
+| R8 | Off-switch gate-to-drain oxide | `soa_gox_*` | worst 5.431 V (sequence, tt, sub-pump A's output stage as EN falls, run of commit f9d2ce9); every gox row met but `precharged_gox`, the least margin 0.069 V | met at every corner but a precharged start (S10) and a power-down at 3.6 V (S12, `soa_gox_pdown_rest`) |
 | R9 | CI misses its 30-minute aim | run times printed by `.ci/run` | 39 min on 8 cores; 60 ngspice runs, mean 3.90 min, sequence 10.2 to 10.4 min a run through d_cosim, 234 min of simulation in all; 35 min (mean 3.61 min) in the run of commit 4188927, which changed only documents; the run of commit ae64a36 took 98 min on a slower host | open (`ci_time`) |
 
 ## Second review (cases 1 to 5)
@@ -86,4 +86,4 @@ Figures from the clean-clone `.ci/run` of commit fbce15b unless named otherwise;
 | S9 | MIM capacitors beyond 5.0 V | `mim_*` rows, `precharged_mim` | 4.59 V worst (ff_hot), against 6.1 to 9.1 V before the series pairs | met |
 | S10 | Start with VNEG already negative | `precharged_*` rows | READY and band met in every case; forward bias 0.62 to 0.87 V; gate oxide up to 8.66 V (ff_hot, VNEG held at -5.5 V) | open |
 | S11 | Parallel switch closed with VNEG still deep at a change to shallow mode | `soa_gox_to_shallow` (bench `to_shallow`, VDDA 3.6 V); seqbench | 5.870 / 5.655 / 5.280 V (ss_cold / tt / ff_hot) before, by `signoff sim` on the earlier sequencer; 5.173 / 5.042 / 5.052 V in the run of commit f9d2ce9; on a lost reference in deep mode (`soa_gox_misuse`) 5.328 V at tt before, 5.053 V after (`docs/failures.md`) | met |
-| S12 | Parallel switch closed with VNEG still deep at power-down | `soa_gox_pdown_rest` (bench `pdown_rest`, VDDA 3.6 V); seqbench | 5.810 / 5.682 V (ss_cold / tt) before, by `signoff sim` on the earlier sequencer; 5.112 / 5.041 V after, by the same command (`docs/failures.md`) | met |
+| S12 | Parallel switch closed with VNEG still deep at power-down | `soa_gox_pdown_rest` (bench `pdown_rest`, VDDA 3.6 V); `seq_pdown_par` | 5.810 / 5.682 V (ss_cold / tt) by `signoff sim`; four attempts gave 5.04 to 5.23 V but each left `modechange_max` at ss_cold at -4.25 to -4.60 V against -4.75 V, so none was kept (`docs/failures.md`) | open |
