@@ -36,11 +36,11 @@ ITEMS = [
     ("READY fall", "after the reference is lost", "ns", ("misuse_ready_drop",), "", CORE, MEAN),
     ("Junction forward bias", "worst of every run but the precharged start", "V", tuple(f"soa_fwd_{bench}" for bench in (
         "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse",
-        "to_shallow")), "",
+        "to_shallow", "pdown_rest")), "",
      CORE, HIGHEST),
     ("Gate-oxide voltage", "worst of every run but the precharged start", "V", tuple(f"soa_gox_{bench}" for bench in (
         "sequence", "wake", "series", "parallel", "pdown", "standby", "wake_shallow", "modechange", "misuse",
-        "to_shallow")), "",
+        "to_shallow", "pdown_rest")), "",
      CORE, HIGHEST),
     ("Model against transistors", "wake-up, absolute error", "%", ("model_wake",), "", "model", MEAN),
     ("Model deep level", "series, 10 uA, mean", "V", ("model_series",), "", "model", MEAN),

@@ -167,8 +167,8 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | soa_fwd_pdown | at most 0.3 | V | 0.7242 | 0.8247 (ss_cold) | -0.5247 | missed on the schematic |
 | soa_gox_pdown | at most 5.5 | V | 5.237 | 5.2374 (tt) | 0.2626 | met on the schematic |
 | soa_fwd_standby | at most 0.3 | V | 0.5719 | 0.7221 (ss_cold) | -0.4221 | missed on the schematic |
-| soa_gox_standby | at most 5.5 | V | 3.328 | 3.6059 (ff_hot) | 1.894 | met on the schematic |
-| standby | at most 1 | uA | 0.004842 | 0.094911 (ss_cold) | 0.9051 | met on the schematic |
+| soa_gox_standby | at most 5.5 | V | 3.308 | 3.6147 (ff_hot) | 1.885 | met on the schematic |
+| standby | at most 1 | uA | 0.004879 | 0.094914 (ss_cold) | 0.9051 | met on the schematic |
 | idd_parallel | at most 2 | mA | 0.6534 | 0.65344 (tt iload=100u) | 1.347 | met on the schematic |
 | series_mc_min | at least -5.25, at most -4.75 | V | -5.062, -5.061, -5.055, -5.042, -5.056, -5.037, -5.048, -5.048 | -5.0619 (tt iload=10u sample 1) | 0.1881 | met on the schematic |
 | series_mc_max | at least -5.25, at most -4.75 | V | -4.979, -4.983, -4.977, -4.966, -4.976, -4.958, -4.968, -4.976 | -4.9582 (tt iload=10u sample 6) | 0.2082 | met on the schematic |
@@ -178,10 +178,10 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | seq_bench | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
 | seq_reset | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
 | flow_route | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met |
-| flow_setup_slow | at least 0 | ns | 36.37 | 36.369 (tt) | 36.37 | met |
-| flow_hold_slow | at least 0 | ns | 0.8423 | 0.8423 (tt) | 0.8423 | met |
-| flow_setup_fast | at least 0 | ns | 38.65 | 38.65 (tt) | 38.65 | met |
-| flow_hold_fast | at least 0 | ns | 0.1008 | 0.1008 (tt) | 0.1008 | met |
+| flow_setup_slow | at least 0 | ns | 35.93 | 35.93 (tt) | 35.93 | met |
+| flow_hold_slow | at least 0 | ns | 0.9273 | 0.9273 (tt) | 0.9273 | met |
+| flow_setup_fast | at least 0 | ns | 38.49 | 38.489 (tt) | 38.49 | met |
+| flow_hold_fast | at least 0 | ns | 0.1379 | 0.1379 (tt) | 0.1379 | met |
 | flow_derate | at least 5 | % | 5 | 5 (tt) | 0 | met |
 | parallel_150u_min | at least -2.8, at most -2.2 | V | -2.691 | -2.6912 (tt iload=150u) | 0.1088 | met on the schematic (stretch) |
 | parallel_150u_max | at least -2.8, at most -2.2 | V | -2.459 | -2.4593 (tt iload=150u) | 0.2593 | met on the schematic (stretch) |
@@ -201,14 +201,14 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | misuse_ready | at least 0, at most 0 |  | 0 | 0 (tt) | 0 | met on the schematic |
 | misuse_recovers | at least 1, at most 1 |  | 1 | 1 (tt) | 0 | met on the schematic |
 | misuse_ready_drop | at most 300 | ns | 162.6 | 162.73 (ss_cold) | 137.3 | met on the schematic |
-| soa_fwd_misuse | at most 0.3 | V | 0.7322 | 0.8398 (ss_cold) | -0.5398 | missed on the schematic |
-| soa_gox_misuse | at most 5.5 | V | 5.328 | 5.3621 (ss_cold) | 0.1379 | met on the schematic |
+| soa_fwd_misuse | at most 0.3 | V | 0.6956 | 0.806 (ss_cold) | -0.506 | missed on the schematic |
+| soa_gox_misuse | at most 5.5 | V | 5.053 | 5.1885 (ff_hot) | 0.3115 | met on the schematic |
 | mim_sequence | at most 5 | V | 4.393 | 4.587 (ff_hot) | 0.413 | met on the schematic |
 | mim_wake | at most 5 | V | 4.303 | 4.4871 (ff_hot iload=10u) | 0.5129 | met on the schematic |
 | mim_series | at most 5 | V | 4.39 | 4.5853 (ff_hot iload=10u) | 0.4147 | met on the schematic |
 | mim_parallel | at most 5 | V | 3.534, 3.534 | 3.8573 (ff_hot iload=10u) | 1.143 | met on the schematic |
 | mim_pdown | at most 5 | V | 4.332 | 4.5223 (ff_hot) | 0.4777 | met on the schematic |
-| mim_standby | at most 5 | V | 3.314 | 3.601 (ff_hot) | 1.399 | met on the schematic |
+| mim_standby | at most 5 | V | 3.301 | 3.6001 (ff_hot) | 1.4 | met on the schematic |
 | mim_wake_shallow | at most 5 | V | 3.534, 3.518 | 3.8964 (ff_hot iload=100u) | 1.104 | met on the schematic |
 | mim_modechange | at most 5 | V | 4.392 | 4.5865 (ff_hot) | 0.4135 | met on the schematic |
 | mim_misuse | at most 5 | V | 4.383 | 4.5822 (ff_hot) | 0.4178 | met on the schematic |
@@ -224,14 +224,16 @@ worst value's distance to the nearer bound, negative where the row is missed; ev
 | to_shallow_ready | at least 0, at most 0 |  | 0 | 0 (tt vdd=3.6) | 0 | met on the schematic |
 | to_shallow_min | at least -2.8, at most -2.2 | V | -2.504 | -2.5484 (ss_cold vdd=3.6) | 0.2516 | met on the schematic |
 | to_shallow_max | at least -2.8, at most -2.2 | V | -2.42 | -2.3603 (ff_hot vdd=3.6) | 0.1603 | met on the schematic |
+| soa_gox_pdown_rest | at most 5.5 | V | 5.682 | 5.81 (ss_cold vdd=3.6) | -0.31 | missed on the schematic |
+| soa_fwd_pdown_rest | at most 0.3 | V | 0.7382 | 0.8386 (ss_cold vdd=3.6) | -0.5386 | missed on the schematic |
+| mim_pdown_rest | at most 5 | V | 4.538 | 4.587 (ff_hot vdd=3.6) | 0.413 | met on the schematic |
+| pdown_rest_time | at most 2 | us | 0.3915 | 0.45673 (ff_hot vdd=3.6) | 1.543 | met on the schematic |
+| seq_pdown_par | at least 0, at most 0 |  | 135 | 135 (tt) | -135 | missed |
 
-Generated by `scripts/results_table.py` from the `.ci/run` of commit f9d2ce9 on a clean clone with an empty HOME
-(2026-12-25, 89 min); its last line for negpump: SIGNOFF OPEN. Its planted faults were all caught (negpump 2 of 2,
-subpump 2 of 2). The `to_shallow` rows run at VDDA 3.6 V at each corner (`vdd=3.6`). The sequencer change of
-commit 11f4bca (the parallel switches held open after deep mode when the reference is lost) moved only the
-`misuse` rows, by `signoff sim` at tt, ss_cold and ff_hot: soa_gox_misuse 5.053, 5.043 and 5.189 V. The rows added
-after that run, `soa_gox_pdown_rest`, `soa_fwd_pdown_rest`, `mim_pdown_rest`, `pdown_rest_time` (bench `pdown_rest`,
-VDDA 3.6 V) and `seq_pdown_par`, are not in it; their figures are in `signoff/pending` and `docs/failures.md`.
+Generated by `scripts/results_table.py` from the `.ci/run` of commit eeb608d on a clean clone with an empty HOME
+(2026-12-25, 43 min); its last line for negpump: SIGNOFF OPEN, with 63 of 78 items met and every miss in
+`signoff/pending`. Its planted faults were all caught (negpump 2 of 2, subpump 2 of 2). The `to_shallow` and
+`pdown_rest` rows run at VDDA 3.6 V at each corner (`vdd=3.6`).
 
 The same run judged the drawn cells:
 
