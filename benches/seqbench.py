@@ -16,7 +16,7 @@ def fail(message):
     sys.exit(1)
 
 
-def simulate(name, sources, work, figure, extra=None):
+def simulate(name, sources, work, figures):
     binary = work / f"{name}.vvp"
     print(f"seqbench: iverilog {name}", flush=True)
     done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / source) for source in sources],
@@ -34,12 +34,12 @@ def simulate(name, sources, work, figure, extra=None):
     if run.returncode:
         fail(f"{name}: vvp exit {run.returncode}")
     values = []
-    for wanted in [figure] + ([extra] if extra else []):
-        found = re.findall(rf"^{wanted} = (\d+)$", run.stdout, re.M)
+    for figure in figures:
+        found = re.findall(rf"^{figure} = (\d+)$", run.stdout, re.M)
         if len(found) != 1:
-            fail(f"{name}: no single '{wanted} =' line")
+            fail(f"{name}: no single '{figure} =' line")
         values.append(int(found[0]))
-    return values if extra else values[0]
+    return values
 
 
 def main():
@@ -49,8 +49,8 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/seqbench")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     failures, pdown = simulate("seqbench", ["benches/seqbench.sv", "model/negpump.sv", "rtl/seq.sv"], work,
-                               "failures", "pdown_par_faults")
-    unknown = simulate("seq_reset", ["benches/seq_reset.sv", "rtl/seq.sv"], work, "unknown_outputs")
+                               ["failures", "pdown_par_faults"])
+    unknown, = simulate("seq_reset", ["benches/seq_reset.sv", "rtl/seq.sv"], work, ["unknown_outputs"])
     print(f"failures = {failures}")
     print(f"pdown_par_faults = {pdown}")
     print(f"unknown_outputs = {unknown}")

@@ -202,6 +202,23 @@ module seqbench;
             fault("the parallel switch open 1 us after the discharge");
     endtask
 
+    // EN low for one clock period with the clock stopped, then a wake into the mode given
+    task automatic en_back(input string name, input logic mode);
+        scene = name;
+        pdown_scene = 1'b1;
+        clk_run = 1'b0;
+        en = 1'b0;
+        #50 clk_run = 1'b1;
+        deep = mode;
+        if (vneg > -2.8)
+            fault($sformatf("VNEG %.3f V as EN returns, not below the shallow band", vneg));
+        wake(name, mode);
+        pdown_scene = 1'b0;
+        if (!in_band(mode))
+            fault($sformatf("READY at %.3f V, not in the band asked for", vneg));
+        run_for(1000);
+    endtask
+
     task automatic run_for(input real ns);
         #(ns);
     endtask
@@ -231,31 +248,10 @@ module seqbench;
         run_for(1000);
 
         // EN back during the discharge from the deep level, into shallow mode and into deep mode
-        scene = "EN back during the discharge, shallow";
-        pdown_scene = 1'b1;
-        clk_run = 1'b0;
-        en = 1'b0;
-        #50 clk_run = 1'b1;
-        deep = 1'b0;
-        if (vneg > -2.8)
-            fault($sformatf("VNEG %.3f V as EN returns, not below the shallow band", vneg));
-        wake(scene, 1'b0);
-        pdown_scene = 1'b0;
-        if (!in_band(1'b0))
-            fault($sformatf("READY at %.3f V, not in the shallow band", vneg));
-        run_for(1000);
+        en_back("EN back during the discharge, shallow", 1'b0);
         change("shallow to deep again", 1'b1);
         run_for(1000);
-        scene = "EN back during the discharge, deep";
-        pdown_scene = 1'b1;
-        clk_run = 1'b0;
-        en = 1'b0;
-        #50 clk_run = 1'b1;
-        wake(scene, 1'b1);
-        pdown_scene = 1'b0;
-        if (!in_band(1'b1))
-            fault($sformatf("READY at %.3f V, not in the deep band", vneg));
-        run_for(1000);
+        en_back("EN back during the discharge, deep", 1'b1);
         power_down("power-down");
         clk_run = 1'b1;
         #100;

@@ -83,6 +83,6 @@ def test_derate_is_the_smaller_side_in_both_orders():
 
 def test_bench_figure_read_and_missing_figure_fails(tmp_path):
     print("seqbench test: a printed count is read; a bench that prints none fails")
-    assert seqbench.simulate("known", ["tests/cases/prints_failures.sv"], tmp_path, "failures") == 3
+    assert seqbench.simulate("known", ["tests/cases/prints_failures.sv"], tmp_path, ["failures"]) == [3]
     with pytest.raises(SystemExit):
-        seqbench.simulate("silent", ["tests/cases/prints_nothing.sv"], tmp_path, "failures")
+        seqbench.simulate("silent", ["tests/cases/prints_nothing.sv"], tmp_path, ["failures"])
